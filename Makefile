@@ -1,0 +1,50 @@
+# pawoctetlo: tests, sign-off and block benches
+
+CONFIG := signoff/pawoctetlo.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: check test signoff lo lo-untrimmed lo-off rc-trim cases trim-table \
+	shifter-buffers buffer-ppf-loss tcap-sweep replica-track
+
+# The test command of the README: Tcl tests, then the whole sign-off
+check: test signoff
+
+test:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run $(CONFIG)
+
+# Main bench at typical, 2.75 GHz
+lo:
+	$(SIM) lo --corner tt --at flo=2.75e9
+
+lo-untrimmed:
+	$(SIM) lo_untrimmed --corner tt --at flo=2.75e9
+
+lo-off:
+	$(SIM) lo_off --corner fast
+
+rc-trim:
+	$(SIM) rc_trim --corner slow
+
+# Generated inputs and tables
+cases:
+	tclsh tests/make_cases.tcl
+
+trim-table:
+	tclsh tcl/make_trim_table.tcl
+
+# Block benches of the design review
+shifter-buffers:
+	$(SIM) shifter_buffers --corner slow
+	$(SIM) shifter_buffers --corner tt
+
+buffer-ppf-loss:
+	$(SIM) buffer_ppf_loss --corner slow_cold
+
+tcap-sweep:
+	for corner in tt slow fast; do $(SIM) tcap_sweep --corner $$corner || exit 1; done
+
+replica-track:
+	for corner in tt slow fast; do $(SIM) replica_track --corner $$corner || exit 1; done

@@ -1,0 +1,60 @@
+* lo_ppf: two-stage RC polyphase filter, one input pair driven, four phases out
+.subckt lo_ppf VSS VCM INP INN G0 G1 G2 G3 OUT1 OUT2 OUT3 OUT4
+
+* input coupling to VCM
+xcouple_p INP n1 cap_cmim w=25.77u l=25.77u
+xcouple_n INN n3 cap_cmim w=25.77u l=25.77u
+xbias_1 n1 VCM VSS rppd w=1u l=38u b=0
+xbias_3 n3 VCM VSS rppd w=1u l=38u b=0
+
+* stage 1, 2.55 GHz: two units in series
+xr1_1a n1 s1_1 VSS rppd w=2u l=1.5u b=0
+xr1_1b s1_1 m1 VSS rppd w=2u l=1.5u b=0
+xr1_2a VCM s1_2 VSS rppd w=2u l=1.5u b=0
+xr1_2b s1_2 m2 VSS rppd w=2u l=1.5u b=0
+xr1_3a n3 s1_3 VSS rppd w=2u l=1.5u b=0
+xr1_3b s1_3 m3 VSS rppd w=2u l=1.5u b=0
+xr1_4a VCM s1_4 VSS rppd w=2u l=1.5u b=0
+xr1_4b s1_4 m4 VSS rppd w=2u l=1.5u b=0
+xc1_1 VCM m1 G0 G1 G2 G3 VSS lo_tcap_ppf1
+xc1_2 n1 m2 G0 G1 G2 G3 VSS lo_tcap_ppf1
+xc1_3 VCM m3 G0 G1 G2 G3 VSS lo_tcap_ppf1
+xc1_4 n3 m4 G0 G1 G2 G3 VSS lo_tcap_ppf1
+
+* stage 2, 2.95 GHz: three units in series
+xr2_1a m1 s2_1 VSS rppd w=2u l=1.5u b=0
+xr2_1b s2_1 t2_1 VSS rppd w=2u l=1.5u b=0
+xr2_1c t2_1 o1 VSS rppd w=2u l=1.5u b=0
+xr2_2a m2 s2_2 VSS rppd w=2u l=1.5u b=0
+xr2_2b s2_2 t2_2 VSS rppd w=2u l=1.5u b=0
+xr2_2c t2_2 o2 VSS rppd w=2u l=1.5u b=0
+xr2_3a m3 s2_3 VSS rppd w=2u l=1.5u b=0
+xr2_3b s2_3 t2_3 VSS rppd w=2u l=1.5u b=0
+xr2_3c t2_3 o3 VSS rppd w=2u l=1.5u b=0
+xr2_4a m4 s2_4 VSS rppd w=2u l=1.5u b=0
+xr2_4b s2_4 t2_4 VSS rppd w=2u l=1.5u b=0
+xr2_4c t2_4 o4 VSS rppd w=2u l=1.5u b=0
+xc2_1 m4 o1 G0 G1 G2 G3 VSS lo_tcap_ppf2
+xc2_2 m1 o2 G0 G1 G2 G3 VSS lo_tcap_ppf2
+xc2_3 m2 o3 G0 G1 G2 G3 VSS lo_tcap_ppf2
+xc2_4 m3 o4 G0 G1 G2 G3 VSS lo_tcap_ppf2
+
+* output coupling, the mixer sets its own base bias
+* Branch o4 lags o1 by 90 degrees in this rotation, so it leaves as OUT2.
+xcc_1 o1 OUT1 cap_cmim w=12.06u l=12.06u
+xcc_2 o4 OUT2 cap_cmim w=12.06u l=12.06u
+xcc_3 o3 OUT3 cap_cmim w=12.06u l=12.06u
+xcc_4 o2 OUT4 cap_cmim w=12.06u l=12.06u
+
+* wiring, estimated
+cwire_n1 n1 VSS 3f
+cwire_n3 n3 VSS 3f
+cwire_m1 m1 VSS 3f
+cwire_m2 m2 VSS 3f
+cwire_m3 m3 VSS 3f
+cwire_m4 m4 VSS 3f
+cwire_o1 o1 VSS 3f
+cwire_o2 o2 VSS 3f
+cwire_o3 o3 VSS 3f
+cwire_o4 o4 VSS 3f
+.ends lo_ppf

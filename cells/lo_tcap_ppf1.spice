@@ -1,0 +1,14 @@
+* lo_tcap_ppf1: first polyphase stage capacitor, 4-bit trim
+.subckt lo_tcap_ppf1 A B G0 G1 G2 G3 VSS
+xfixed A B cap_cmim w=8.79u l=8.79u
+
+* binary bits, switched on the stage output side
+xcap0 A x0 cap_cmim w=1.30u l=1.30u
+xcap1 A x1 cap_cmim w=1.85u l=1.85u
+xcap2 A x2 cap_cmim w=2.64u l=2.64u
+xcap3 A x3 cap_cmim w=3.76u l=3.76u
+xsw0 x0 G0 B VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
+xsw1 x1 G1 B VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+xsw2 x2 G2 B VSS sg13_lv_nmos w=5.6u l=0.13u ng=2 as=0.95p ad=0.95p ps=6.28u pd=6.28u
+xsw3 x3 G3 B VSS sg13_lv_nmos w=11.2u l=0.13u ng=4 as=1.90p ad=1.90p ps=12.56u pd=12.56u
+.ends lo_tcap_ppf1
