@@ -38,7 +38,7 @@ puts $fd "* whole LO generator at flo = $flo"
 puts $fd [spice::header]
 puts $fd [tester::powered_top [trim::bits $code]]
 puts $fd "xsource lop lon 0 lo_source amp=0.4 flo=$flo"
-puts $fd ".options method=gear reltol=1e-4"
+puts $fd $spice::options
 puts $fd ".save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vdd)"
 puts $fd ".control"
 puts $fd "set filetype=binary"

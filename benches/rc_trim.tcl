@@ -42,10 +42,7 @@ proc rc_trim::deck {dir code temp} {
     puts $fd [tester::powered_top [trim::bits $code]]
     puts $fd "xsource lop lon 0 lo_source amp=0 acmag=1"
     puts $fd "iforce 0 rrep [trim::test_current]"
-    # The operating point can fail in gmin stepping, where the mixer load's HBTs
-    # pass through zero current. A 1 Tohm shunt on every node lets it converge
-    # and is far below any admittance that the measurement reads.
-    puts $fd ".options method=gear reltol=1e-4 rshunt=1e12"
+    puts $fd $spice::options
     puts $fd ".control"
     puts $fd "op"
     puts $fd "let replica_v = v(rrep)"

@@ -3,6 +3,12 @@
 namespace eval spice {
     variable osdi {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # The mixer load's npn13G2 (self-heating VBIC) loses the operating point in
+    # gmin and source stepping at some corners and mismatch samples; a 1 Tohm
+    # shunt on every node lets the homotopy through and is far below any
+    # admittance that a bench reads.
+    variable options ".options method=gear reltol=1e-4 rshunt=1e12"
 }
 
 proc spice::env {name} {

@@ -39,7 +39,7 @@ proc tester::replica_ratio {dir} {
     puts $fd [tester::powered_top [trim::bits 7]]
     puts $fd "xsource lop lon 0 lo_source amp=0"
     puts $fd "iforce 0 rrep $current"
-    puts $fd ".options method=gear reltol=1e-4"
+    puts $fd $spice::options
     puts $fd ".control"
     puts $fd "op"
     puts $fd "let replica_v = v(rrep)"
