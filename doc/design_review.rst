@@ -39,7 +39,9 @@ First review
    * - R3
      - Miller current of the tuned buffer turns the HP branch's phase at the band edges.
      - serious
-     - The HP branch impedance is one rppd unit (about 230 ohm), well under 600 ohm.
+     - The HP branch impedance is one rppd unit (about 230 ohm), well under 600 ohm, and the
+       buffer's gate-drain capacitance is neutralised by 9.8 fF from each gate to the
+       in-phase output.
      - ``phase_err`` row at 2.5 and 3.0 GHz; ``make shifter-buffers`` at the band edges.
    * - R4
      - MOS switches leave most of an off bit behind, which shrinks the trim range and moves
@@ -96,8 +98,9 @@ Second review
      - Trim switches on filter nodes that swing above VDD partly turn on and overstress the
        oxide at fast_hot.
      - serious
-     - The filters are AC-coupled to a mid-rail common mode and switched by transmission
-       gates.
+     - The LO pins and the filters sit at VDD/4 behind coupling capacitors, and every trim
+       switch is an NMOS with its gate at VDD. Transmission gates at mid-rail were tried
+       first and left an off residue larger than the smallest code's capacitance.
      - ``rc_trim`` row at fast and ``tau_cap_corners`` at fast_hot. A transient check of
        device voltages does not exist yet.
    * - S4
