@@ -51,13 +51,15 @@ proc tcap_sweep::deck {dir variant corner} {
     puts $fd "vhigh high 0 {vdd}"
     puts $fd "vplate drive 0 dc $plate_level ac 1"
     puts $fd "vswitch side 0 dc $switch_level"
+    puts $fd "vcm vcm 0 dc 0.30"
     for {set code 0} {$code < 16} {incr code} {
         puts $fd "rsource$code drive a$code 10"
         set gates [lmap level [tcap_sweep::bits $code] {expr {$level ? "high" : "0"}}]
+        set complements [lmap level [tcap_sweep::bits $code] {expr {$level ? "0" : "high"}}]
         if {$kind eq "switch"} {
-            puts $fd "xdut$code a$code side $gates 0 $variant"
+            puts $fd "xdut$code a$code side $gates $complements vcm 0 $variant"
         } else {
-            puts $fd "xdut$code a$code $gates 0 $variant"
+            puts $fd "xdut$code a$code $gates $complements vcm 0 $variant"
         }
     }
     puts $fd ".options method=gear reltol=1e-4"

@@ -10,10 +10,10 @@
 .subckt lo_array VSS VDD LOP LON VB HPP HPN LPP LPN AP AN BP BN TRIM0 TRIM1 TRIM2 TRIM3 RREP
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7
 
-xdriver VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 G0 G1 G2 G3 lo_trim_driver
-xshifter VSS LOP LON VB VCM HPP HPN LPP LPN G0 G1 G2 G3 lo_shifter
-xppf_a VSS VCM AP AN G0 G1 G2 G3 OUT0 OUT2 OUT4 OUT6 lo_ppf
-xppf_b VSS VCM BP BN G0 G1 G2 G3 OUT1 OUT3 OUT5 OUT7 lo_ppf
+xdriver VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 lo_trim_driver
+xshifter VSS LOP LON VB VCM HPP HPN LPP LPN G0 G1 G2 G3 GB0 GB1 GB2 GB3 lo_shifter
+xppf_a VSS VCM AP AN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT0 OUT2 OUT4 OUT6 lo_ppf
+xppf_b VSS VCM BP BN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT1 OUT3 OUT5 OUT7 lo_ppf
 
 * VCM at VDD/4 from four equal segments
 xvcm_1 VDD vcm_1 VSS rppd w=1u l=8u b=0

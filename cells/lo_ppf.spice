@@ -1,5 +1,5 @@
 * lo_ppf: two-stage RC polyphase filter, one input pair driven, four phases out
-.subckt lo_ppf VSS VCM INP INN G0 G1 G2 G3 OUT1 OUT2 OUT3 OUT4
+.subckt lo_ppf VSS VCM INP INN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT1 OUT2 OUT3 OUT4
 
 * input coupling to VCM
 xcouple_p INP n1 cap_cmim w=25.77u l=25.77u
@@ -16,10 +16,10 @@ xr1_3a n3 s1_3 VSS rppd w=2u l=1.5u b=0
 xr1_3b s1_3 m3 VSS rppd w=2u l=1.5u b=0
 xr1_4a VCM s1_4 VSS rppd w=2u l=1.5u b=0
 xr1_4b s1_4 m4 VSS rppd w=2u l=1.5u b=0
-xc1_1 VCM m1 G0 G1 G2 G3 VSS lo_tcap_ppf1
-xc1_2 n1 m2 G0 G1 G2 G3 VSS lo_tcap_ppf1
-xc1_3 VCM m3 G0 G1 G2 G3 VSS lo_tcap_ppf1
-xc1_4 n3 m4 G0 G1 G2 G3 VSS lo_tcap_ppf1
+xc1_1 VCM m1 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf1
+xc1_2 n1 m2 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf1
+xc1_3 VCM m3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf1
+xc1_4 n3 m4 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf1
 
 * stage 2, 2.95 GHz: three units in series
 xr2_1a m1 s2_1 VSS rppd w=2u l=1.5u b=0
@@ -34,10 +34,10 @@ xr2_3c t2_3 o3 VSS rppd w=2u l=1.5u b=0
 xr2_4a m4 s2_4 VSS rppd w=2u l=1.5u b=0
 xr2_4b s2_4 t2_4 VSS rppd w=2u l=1.5u b=0
 xr2_4c t2_4 o4 VSS rppd w=2u l=1.5u b=0
-xc2_1 m4 o1 G0 G1 G2 G3 VSS lo_tcap_ppf2
-xc2_2 m1 o2 G0 G1 G2 G3 VSS lo_tcap_ppf2
-xc2_3 m2 o3 G0 G1 G2 G3 VSS lo_tcap_ppf2
-xc2_4 m3 o4 G0 G1 G2 G3 VSS lo_tcap_ppf2
+xc2_1 m4 o1 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf2
+xc2_2 m1 o2 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf2
+xc2_3 m2 o3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf2
+xc2_4 m3 o4 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf2
 
 * output coupling, the mixer sets its own base bias
 * Branch o4 lags o1 by 90 degrees in this rotation, so it leaves as OUT2.

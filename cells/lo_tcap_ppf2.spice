@@ -1,12 +1,12 @@
 * lo_tcap_ppf2: second polyphase stage capacitor, 4-bit trim
-.subckt lo_tcap_ppf2 A B G0 G1 G2 G3 VSS
+.subckt lo_tcap_ppf2 A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS
 xfixed A B cap_cmim w=6.67u l=6.67u
 
 * binary bits, switched on the stage output side
 * The 1.6 fF step is below the smallest cap_cmim, so the LSB is the smallest
 * unit (2.1 fF) in series with 4.6 fF, one each side of its switch. A node between
-* two plates would have no DC path, while both switch nodes settle through
-* junction leakage. The switch junctions add about 1.7 fF to the far side.
+* two plates would have no DC path, while both switch nodes have a keeper.
+* The switch junctions add about 1.7 fF to the far side.
 xcap0 A x0 cap_cmim w=1.14u l=1.14u
 xcap0s z0 B cap_cmim w=1.70u l=1.70u
 xcap1 A x1 cap_cmim w=1.40u l=1.40u
@@ -16,4 +16,15 @@ xsw0 x0 G0 z0 VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.44p ad=0.44p ps=3.28u pd
 xsw1 x1 G1 B VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.61p ad=0.61p ps=4.28u pd=4.28u
 xsw2 x2 G2 B VSS sg13_lv_nmos w=3.7u l=0.13u ng=1 as=1.26p ad=1.26p ps=8.08u pd=8.08u
 xsw3 x3 G3 B VSS sg13_lv_nmos w=7.4u l=0.13u ng=2 as=1.26p ad=1.26p ps=8.08u pd=8.08u
+
+* keepers, one a switch node, on while their bit is off
+* An off bit's switch node has no DC path of its own, so it would sit near
+* VSS and swing below it. A long, narrow NMOS on the bit's complement holds
+* it at VCM, about 100 kohm against 20 kohm for the smallest bit at
+* 2.75 GHz. The keeper of an on bit is off and adds no channel to the node.
+xkeep0 x0 GB0 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep0s z0 GB0 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep1 x1 GB1 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep2 x2 GB2 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep3 x3 GB3 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
 .ends lo_tcap_ppf2
