@@ -1,83 +1,315 @@
-# Trimmed RC time constants of the array, measured by .ac on the whole top
+# Trimmed RC time constants of the array, read from its own .ac response
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl tester.tcl]
+source [file join $root tcl rawfile.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval rc_trim {
     variable flo 2.75e9
-    variable root $::root
     variable replica_units 8
     variable tau_nominal_ps {hp 139.6 lp 24.0 a1 62.4 a2 54.0 b1 62.4 b2 54.0}
-    # rppd units in the filter's stage 1 and stage 2
-    variable stage_units {- 2 3}
-    # series resistor inside every cap_cmim, between PLUS and node 1
-    variable cap_series_ohm 0.055
+
+    # nulls of every code at the resistor and capacitor corners, 1.8 to 4.3 GHz
+    variable sweep {1.35e9 5.55e9 211}
+
+    # Test current into nodes 1 and 3 of a filter's first stage, in antiphase,
+    # for a second drive of its second stage
+    variable injections {a {xppf_a_m1 xppf_a_m3} b {xppf_b_m1 xppf_b_m3}}
+
+    # Nets that the drawn array labels, named as the flattened schematic net
+    variable labels {
+        xppf_a_m1 xppf_a_m2 xppf_a_m3 xppf_a_m4 xppf_a_o1 xppf_a_o2 xppf_a_o3 xppf_a_o4
+        xppf_b_m1 xppf_b_m2 xppf_b_m3 xppf_b_m4 xppf_b_o1 xppf_b_o2 xppf_b_o3 xppf_b_o4
+    }
 }
 
-# Filter capacitors as {section name instance plate switch-side}. Branch k of
-# a stage runs from input k-1 to output k.
-proc rc_trim::ppf_capacitors {} {
-    set list {}
-    foreach path {a b} {
-        set ppf xdut.xarray.xppf_$path
-        set inputs [list $ppf.n1 xdut.xarray.vcm $ppf.n3 xdut.xarray.vcm]
-        for {set k 1} {$k <= 4} {incr k} {
-            set previous [expr {($k + 2) % 4}]
-            lappend list ${path}1 c_${path}1_$k $ppf.xc1_$k [lindex $inputs $previous] $ppf.m$k
-            lappend list ${path}2 c_${path}2_$k $ppf.xc2_$k $ppf.m[expr {$previous + 1}] $ppf.o$k
+# Complex arithmetic on {re im} pairs
+proc rc_trim::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "division by a zero phasor"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# Component of four branch voltages in the sequence that a stage rejects. Branch
+# k takes its resistor from input k and its capacitor from input k-1, so the
+# sequence v(k-1) = j*v(k) cancels at w*R*C = 1: v1 + j*v2 - v3 - j*v4.
+proc rc_trim::rejected {v1 v2 v3 v4} {
+    lassign $v1 r1 i1
+    lassign $v2 r2 i2
+    lassign $v3 r3 i3
+    lassign $v4 r4 i4
+    return [list [expr {$r1 - $i2 - $r3 + $i4}] [expr {$i1 + $r2 - $i3 - $r4}]]
+}
+
+# Component in the sequence that a stage passes: v1 - j*v2 - v3 + j*v4
+proc rc_trim::passed {v1 v2 v3 v4} {
+    lassign $v1 r1 i1
+    lassign $v2 r2 i2
+    lassign $v3 r3 i3
+    lassign $v4 r4 i4
+    return [list [expr {$r1 + $i2 - $r3 - $i4}] [expr {$i1 - $r2 - $i3 + $r4}]]
+}
+
+proc rc_trim::multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc rc_trim::subtract {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+# Frequency of a null: the closest approach of the complex response to zero,
+# interpolated along each step of the sweep. The null must lie inside the sweep
+# and be at least 20 times below the response's median.
+proc rc_trim::null_frequency {frequencies response} {
+    set count [llength $frequencies]
+    if {$count < 3 || [llength $response] != $count} {
+        error "null search needs three or more points, one response a frequency"
+    }
+    set best ""
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lassign [lindex $response $i] ar ai
+        lassign [lindex $response $i+1] br bi
+        set dr [expr {$br - $ar}]
+        set di [expr {$bi - $ai}]
+        set span [expr {$dr * $dr + $di * $di}]
+        set t [expr {$span > 0 ? -($ar * $dr + $ai * $di) / $span : 0.0}]
+        set t [expr {min(1.0, max(0.0, $t))}]
+        set distance [expr {hypot($ar + $t * $dr, $ai + $t * $di)}]
+        if {$best eq "" || $distance < $best} {
+            set best $distance
+            set index $i
+            set fraction $t
         }
     }
-    return $list
+    set magnitudes [lsort -real [lmap value $response {expr {hypot(
+        [lindex $value 0], [lindex $value 1])}}]]
+    set median [lindex $magnitudes [expr {$count / 2}]]
+    if {($index == 0 && $fraction == 0.0) || ($index == $count - 2 && $fraction == 1.0)} {
+        error "no null inside [lindex $frequencies 0] to [lindex $frequencies end] Hz"
+    }
+    if {!($best < $median / 20.0)} {
+        error "no null: the response falls only to [format %.3g [expr {$best / $median}]]\
+            of its median"
+    }
+    set low [lindex $frequencies $index]
+    set high [lindex $frequencies $index+1]
+    return [expr {$low + $fraction * ($high - $low)}]
+}
+
+# Time constant of a polyphase stage in s, from the rejected sequence at its
+# outputs over that at its inputs. Symmetric loads do not move the null, so
+# the stage's neighbours need not be known. Inputs and outputs are lists of
+# four complex voltages a frequency.
+proc rc_trim::stage_tau {frequencies inputs outputs} {
+    set response {}
+    foreach vin [lmap {a b c d} $inputs {rc_trim::rejected $a $b $c $d}] \
+            vout [lmap {a b c d} $outputs {rc_trim::rejected $a $b $c $d}] {
+        lappend response [rc_trim::divide $vout $vin]
+    }
+    set pi [expr {acos(-1)}]
+    return [expr {1.0 / (2 * $pi * [rc_trim::null_frequency $frequencies $response])}]
+}
+
+# The same from two drives whose inputs mix the two sequences differently.
+# Branches that differ two by two (1 and 3 against 2 and 4) leak the passed
+# sequence into the rejected one. The two drives give that leak apart, and the
+# null of what is left, the rejected sequence's own transfer, is the stage's
+# mean time constant.
+proc rc_trim::stage_tau_two {frequencies inputs outputs other_inputs other_outputs} {
+    set response {}
+    foreach {a b c d} $inputs {e f g h} $outputs {i j k l} $other_inputs {m n o p} $other_outputs {
+        set rejected_in [rc_trim::rejected $a $b $c $d]
+        set passed_in [rc_trim::passed $a $b $c $d]
+        set rejected_out [rc_trim::rejected $e $f $g $h]
+        set other_rejected_in [rc_trim::rejected $i $j $k $l]
+        set other_passed_in [rc_trim::passed $i $j $k $l]
+        set other_rejected_out [rc_trim::rejected $m $n $o $p]
+        set numerator [rc_trim::subtract [rc_trim::multiply $rejected_out $other_passed_in] \
+            [rc_trim::multiply $other_rejected_out $passed_in]]
+        set determinant [rc_trim::subtract [rc_trim::multiply $rejected_in $other_passed_in] \
+            [rc_trim::multiply $other_rejected_in $passed_in]]
+        lappend response [rc_trim::divide $numerator $determinant]
+    }
+    set pi [expr {acos(-1)}]
+    return [expr {1.0 / (2 * $pi * [rc_trim::null_frequency $frequencies $response])}]
+}
+
+# Time constant of a shifter branch in s from its phase at the gate against the
+# pin: a high pass leads by atan(1/(w*tau)), a low pass lags by atan(w*tau).
+proc rc_trim::branch_tau {kind frequency pin gate} {
+    lassign [rc_trim::divide $gate $pin] re im
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set phase [expr {atan2($im, $re)}]
+    set quarter [expr {acos(-1) / 2}]
+    switch -- $kind {
+        hp {
+            if {!($phase > 0 && $phase < $quarter)} {
+                error "high-pass phase [format %.2f [expr {$phase / $quarter * 90}]] degrees\
+                    is not a lead under 90"
+            }
+            return [expr {1.0 / ($omega * tan($phase))}]
+        }
+        lp {
+            if {!($phase < 0 && $phase > -$quarter)} {
+                error "low-pass phase [format %.2f [expr {$phase / $quarter * 90}]] degrees\
+                    is not a lag under 90"
+            }
+            return [expr {-tan($phase) / $omega}]
+        }
+        default {
+            error "branch kind must be hp or lp, not \"$kind\""
+        }
+    }
+}
+
+# A vector of a plot; ngspice writes a let vector x as v(x)
+proc rc_trim::vector {plot name} {
+    set data [dict get $plot data]
+    foreach key [list $name v($name)] {
+        if {[dict exists $data $key]} {
+            return [dict get $data $key]
+        }
+    }
+    error "plot \"[dict get $plot title]\" has no vector $name"
+}
+
+# Time constants in ps from a run's plots: the shifter at flo, the sweep with the
+# LO, and a dict of one sweep a filter with a test current into that filter.
+# Returns section -> list of values.
+proc rc_trim::taus {shifter sweep injected} {
+    variable flo
+    set taus [dict create]
+
+    set frequency [lindex [rc_trim::vector $shifter frequency] 0 0]
+    if {abs($frequency / $flo - 1) > 1e-9} {
+        error "shifter plot is at $frequency Hz, not $flo"
+    }
+    foreach side {p n} {
+        set pin [lindex [rc_trim::vector $shifter lo$side] 0]
+        foreach kind {hp lp} {
+            set gate [lindex [rc_trim::vector $shifter $kind$side] 0]
+            dict lappend taus $kind [expr {[rc_trim::branch_tau $kind $flo $pin $gate] * 1e12}]
+        }
+    }
+
+    set frequencies [lmap value [rc_trim::vector $sweep frequency] {lindex $value 0}]
+    foreach path {a b} {
+        if {![dict exists $injected $path]} {
+            error "no sweep with a test current into filter $path"
+        }
+        set here [lmap value [rc_trim::vector [dict get $injected $path] frequency] {
+            lindex $value 0
+        }]
+        if {$here ne $frequencies} {
+            error "the sweeps of filter $path have other frequencies"
+        }
+    }
+    foreach {path plus minus} {a ap an b bp bn} {
+        set drive {}
+        foreach p [rc_trim::vector $sweep $plus] n [rc_trim::vector $sweep $minus] {
+            # the second input pair of stage 1 is VCM, which the sequence cancels
+            lappend drive [list [expr {[lindex $p 0] - [lindex $n 0]}] \
+                [expr {[lindex $p 1] - [lindex $n 1]}]] {0 0} {0 0} {0 0}
+        }
+        foreach plot [list $sweep [dict get $injected $path]] name {lo injected} {
+            foreach stage {m o} {
+                set nodes($name,$stage) {}
+                foreach a [rc_trim::vector $plot ${path}_${stage}1] \
+                        b [rc_trim::vector $plot ${path}_${stage}2] \
+                        c [rc_trim::vector $plot ${path}_${stage}3] \
+                        d [rc_trim::vector $plot ${path}_${stage}4] {
+                    lappend nodes($name,$stage) $a $b $c $d
+                }
+            }
+        }
+        dict lappend taus ${path}1 [expr {[rc_trim::stage_tau $frequencies $drive \
+            $nodes(lo,m)] * 1e12}]
+        dict lappend taus ${path}2 [expr {[rc_trim::stage_tau_two $frequencies $nodes(lo,m) \
+            $nodes(lo,o) $nodes(injected,m) $nodes(injected,o)] * 1e12}]
+    }
+    return $taus
+}
+
+proc rc_trim::stem {dir code temp} {
+    return [file join $dir rc_trim_c${code}_t[string map {- m} $temp]]
 }
 
 proc rc_trim::deck {dir code temp} {
     variable flo
-    variable cap_series_ohm
-    set deck [file join $dir rc_trim_c${code}_t[string map {- m} $temp].sp]
+    variable sweep
+    variable labels
+    variable injections
+
+    set cells [netlist::read [list [spice::netlist]]]
+    set save {}
+    foreach net $labels {
+        regexp {^xppf_(.)_(.*)$} $net -> path node
+        lappend save "${path}_$node" "v(xdut.xarray.[netlist::net_path $cells lo_array $net])"
+    }
+    foreach pin {hpp hpn lpp lpn ap an bp bn} {
+        lappend save $pin v(xdut.$pin)
+    }
+
+    set stem [rc_trim::stem $dir $code $temp]
+    set deck $stem.sp
     set fd [open $deck w]
     puts $fd "* rc_trim: code $code"
     puts $fd [spice::header $temp]
     puts $fd [tester::powered_top [trim::bits $code]]
     puts $fd "xsource lop lon 0 lo_source amp=0 acmag=1"
     puts $fd "iforce 0 rrep [trim::test_current]"
+    set paths [dict create]
+    foreach {name vector} $save {
+        dict set paths $name [string range $vector 2 end-1]
+    }
+    dict for {path nets} $injections {
+        lassign [lmap net $nets {dict get $paths [regsub {^xppf_} $net {}]}] plus minus
+        puts $fd "iinject_${path}_p 0 $plus dc 0 ac 0"
+        puts $fd "iinject_${path}_n $minus 0 dc 0 ac 0"
+    }
     puts $fd $spice::options
     puts $fd ".control"
     puts $fd "op"
     puts $fd "let replica_v = v(rrep)"
     puts $fd "echo \"replica_v = \$&replica_v\""
+    puts $fd "set filetype=binary"
+
     puts $fd "ac lin 1 $flo $flo"
-    puts $fd "let omega = 2*pi*$flo"
-
-    # shifter, from the phase at each pin
-    foreach side {p n} {
-        puts $fd "let hp_$side = ph(v(xdut.hp$side)/v(lo$side))"
-        puts $fd "let tau_hp_$side = 1/(tan(hp_$side)*omega)"
-        puts $fd "let lp_$side = ph(v(xdut.lp$side)/v(lo$side))"
-        puts $fd "let tau_lp_$side = -tan(lp_$side)/omega"
-        puts $fd "echo \"shifter_hp_$side = \$&tau_hp_$side\""
-        puts $fd "echo \"shifter_lp_$side = \$&tau_lp_$side\""
+    puts $fd "let lop = v(lop)"
+    puts $fd "let lon = v(lon)"
+    foreach pin {hpp hpn lpp lpn} {
+        puts $fd "let $pin = v(xdut.$pin)"
     }
+    puts $fd "write [file tail $stem]_shifter.raw lop lon hpp hpn lpp lpn"
 
-    # filter capacitors, from the current through each kit capacitor's 55 mohm
-    # Only the fixed part and the bits that are on carry current from plate to
-    # switch side. An off bit's current leaves through its switch's junction and
-    # gate to VSS, a shunt on the plate node that does not move the filter's null.
-    set series [list xfixed]
-    foreach bit {0 1 2 3} level [trim::bits $code] {
-        if {$level} {
-            lappend series xcap$bit
+    # with the LO, then with a test current into each filter and the LO quiet
+    lassign $sweep start stop points
+    set quiet {v.xsource.vp v.xsource.vn}
+    foreach drive [list sweep {*}[dict keys $injections]] {
+        if {$drive ne "sweep"} {
+            foreach source $quiet {
+                puts $fd "alter @$source\[acmag\] = 0"
+            }
+            set quiet [list iinject_${drive}_p iinject_${drive}_n]
+            foreach source $quiet {
+                puts $fd "alter @$source\[acmag\] = 1m"
+            }
         }
-    }
-    foreach {section name instance plate switch} [rc_trim::ppf_capacitors] {
-        set terms {}
-        foreach cap $series {
-            lappend terms "(v($plate)-v($instance.$cap.1))"
+        puts $fd "ac lin $points $start $stop"
+        foreach {name vector} $save {
+            puts $fd "let $name = $vector"
         }
-        puts $fd "let current = ([join $terms +])/$cap_series_ohm"
-        puts $fd "let $name = imag(current/(v($plate)-v($switch)))/omega"
-        puts $fd "echo \"$name = \$&$name\""
+        puts $fd "write [file tail $stem]_$drive.raw [dict keys $save]"
     }
     puts $fd ".endc"
     puts $fd ".end"
@@ -85,28 +317,22 @@ proc rc_trim::deck {dir code temp} {
     return $deck
 }
 
-# Time constants in ps as a dict: section -> list of one value per side or branch,
-# and the unit resistance read from the replica at the deck's temperature.
+# Time constants in ps as a dict: section -> list of values, and the unit
+# resistance read from the replica at the deck's temperature
 proc rc_trim::measure {dir code temp} {
     variable replica_units
-    variable stage_units
+    variable injections
+    set stem [rc_trim::stem $dir $code $temp]
+    set drives [list shifter sweep {*}[dict keys $injections]]
+    file delete {*}[lmap drive $drives {string cat ${stem}_$drive.raw}]
     set values [spice::values [spice::run [rc_trim::deck $dir $code $temp]]]
     set unit_ohm [expr {[spice::value $values replica_v] / [trim::test_current] / $replica_units}]
-
-    set taus [dict create unit_ohm $unit_ohm]
-    foreach side {p n} {
-        dict lappend taus hp [expr {[spice::value $values shifter_hp_$side] * 1e12}]
-        dict lappend taus lp [expr {[spice::value $values shifter_lp_$side] * 1e12}]
+    set injected [dict create]
+    foreach path [dict keys $injections] {
+        dict set injected $path [raw::read ${stem}_$path.raw]
     }
-    foreach {section name instance plate switch} [rc_trim::ppf_capacitors] {
-        set units [lindex $stage_units [string index $section end]]
-        set farad [spice::value $values $name]
-        if {$farad <= 0} {
-            error "capacitance of $instance is $farad F"
-        }
-        dict lappend taus $section [expr {$units * $unit_ohm * $farad * 1e12}]
-    }
-    return $taus
+    set taus [rc_trim::taus [raw::read ${stem}_shifter.raw] [raw::read ${stem}_sweep.raw] $injected]
+    return [dict merge [dict create unit_ohm $unit_ohm] $taus]
 }
 
 # Worst value of each section and the largest error in %
@@ -114,8 +340,14 @@ proc rc_trim::worst {taus} {
     variable tau_nominal_ps
     set result [dict create tau_err_pct 0.0]
     dict for {section nominal} $tau_nominal_ps {
+        if {![dict exists $taus $section] || [llength [dict get $taus $section]] == 0} {
+            error "no time constant for section $section"
+        }
         set worst ""
         foreach tau [dict get $taus $section] {
+            if {![string is double -strict $tau] || !($tau > 0)} {
+                error "time constant \"$tau\" of section $section is not positive"
+            }
             set error [expr {abs($tau / $nominal - 1) * 100}]
             if {$worst eq "" || $error > $worst_error} {
                 set worst $tau

@@ -11,14 +11,16 @@
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7
 
 xdriver VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 lo_trim_driver
-xshifter VSS LOP LON VB VCM HPP HPN LPP LPN G0 G1 G2 G3 GB0 GB1 GB2 GB3 lo_shifter
-xppf_a VSS VCM AP AN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT0 OUT2 OUT4 OUT6 lo_ppf
-xppf_b VSS VCM BP BN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT1 OUT3 OUT5 OUT7 lo_ppf
+xshifter VSS LOP LON VB VCM HPP HPN LPP LPN G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP lo_shifter
+xppf_a VSS VCM AP AN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT0 OUT2 OUT4 OUT6 VKEEP lo_ppf
+xppf_b VSS VCM BP BN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT1 OUT3 OUT5 OUT7 VKEEP lo_ppf
 
-* VCM at VDD/4 from four equal segments
+* VCM at VDD/4 and the keepers' return VKEEP at VDD/2, from four equal segments
+* An off switch node then sits at VDD/2 and keeps above VSS at the largest
+* filter swing, while the switches themselves still see VCM.
 xvcm_1 VDD vcm_1 VSS rppd w=1u l=8u b=0
-xvcm_2 vcm_1 vcm_2 VSS rppd w=1u l=8u b=0
-xvcm_3 vcm_2 VCM VSS rppd w=1u l=8u b=0
+xvcm_2 vcm_1 VKEEP VSS rppd w=1u l=8u b=0
+xvcm_3 VKEEP VCM VSS rppd w=1u l=8u b=0
 xvcm_4 VCM VSS VSS rppd w=1u l=8u b=0
 
 * decoupling

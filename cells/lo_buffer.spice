@@ -1,36 +1,44 @@
 * lo_buffer: LO buffer with cross-coupled load, shunt-peaking inductors and a third-harmonic trap
 .subckt lo_buffer VDD VSS INP INN OUTP OUTN NBIAS NBIASX
 
-* input pair, Cin 36 fF per side sets the shifter's capacitors
-xin_p OUTN INP TAIL VSS sg13_lv_nmos w=22u l=0.13u ng=11 as=3.6p ad=3.6p ps=7.6u pd=5.6u
-xin_n OUTP INN TAIL VSS sg13_lv_nmos w=22u l=0.13u ng=11 as=3.6p ad=3.6p ps=7.6u pd=5.6u
+* input pair, wide for its current so that 0.22 V at the gates steers most of the tail
+* Cin is about 95 fF per side, which sets the shifter's capacitors.
+xin_p OUTN INP TAIL VSS sg13_lv_nmos w=44u l=0.13u ng=22 as=7.2p ad=7.2p ps=15.2u pd=11.2u
+xin_n OUTP INN TAIL VSS sg13_lv_nmos w=44u l=0.13u ng=22 as=7.2p ad=7.2p ps=15.2u pd=11.2u
 
-* 3.15 mA tail, 63 times IBIAS, for 300 mV at the mixer
-xtail TAIL NBIAS VSS VSS sg13_lv_nmos w=252u l=0.26u ng=126 as=43.5p ad=42.8p ps=128u pd=126u
+* 3.05 mA tail, 61 times IBIAS
+xtail TAIL NBIAS VSS VSS sg13_lv_nmos w=244u l=0.26u ng=122 as=42.1p ad=41.5p ps=124u pd=122u
 
 * Cgd neutralization, each gate to the output in phase with it
-xneut_p INP OUTP cap_cmim w=2.5u l=2.5u
-xneut_n INN OUTN cap_cmim w=2.5u l=2.5u
+xneut_p INP OUTP cap_cmim w=3.54u l=3.54u
+xneut_n INN OUTN cap_cmim w=3.54u l=3.54u
 
-* cross-coupled pair, -G about 40 % of the tank's loss at fast so it never oscillates alone
-xcross_p OUTN OUTP XTAIL VSS sg13_lv_nmos w=6u l=0.13u ng=3 as=1.8p ad=0.9p ps=8u pd=3u
-xcross_n OUTP OUTN XTAIL VSS sg13_lv_nmos w=6u l=0.13u ng=3 as=1.8p ad=0.9p ps=8u pd=3u
-xtailx XTAIL NBIASX VSS VSS sg13_lv_nmos w=24u l=0.26u ng=12 as=4.8p ad=4.1p ps=14u pd=12u
+* cross-coupled pair, degenerated, a tail for each side
+* The 4 um devices keep their sources high enough for the tails at ss, 125 C
+* and 1.08 V. The resistor between the sources holds the small-signal -G to
+* 40 % of the tank's loss at fast, so the buffer never oscillates alone. At
+* full swing the pair switches completely, so its 0.9 mA adds to the output
+* whatever its gm.
+xcross_p OUTN OUTP XTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=7.4u pd=3.7u
+xcross_n OUTP OUTN XTN VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=7.4u pd=3.7u
+xdegen XTP XTN VSS rppd w=1u l=2u b=0
+xtailx_p XTP NBIASX VSS VSS sg13_lv_nmos w=36u l=0.26u ng=18 as=7.2p ad=6.2p ps=21u pd=18u
+xtailx_n XTN NBIASX VSS VSS sg13_lv_nmos w=36u l=0.26u ng=18 as=7.2p ad=6.2p ps=21u pd=18u
 
 * shunt-peaking inductors, series R for Q = 8 at 2.75 GHz
-lpeak_p VDD LP 10.5n
-rloss_p LP OUTP 22.68
-lpeak_n VDD LN 10.5n
-rloss_n LN OUTN 22.68
+lpeak_p VDD LP 10.1n
+rloss_p LP OUTP 21.81
+lpeak_n VDD LN 10.1n
+rloss_n LN OUTN 21.81
 
 * third-harmonic trap across the outputs, series resonant at 8.4 GHz
 * The filters turn a third harmonic by 90 degrees where a quarter-period delay
 * needs 270, so it moves the zero crossings of OUT0 and OUT2 apart. The trap
-* holds it under 0.5 % at the buffer output from 2.5 to 3.0 GHz. Its 60 fF is
-* kept large against the 90 fF across the tank, because the trap's inductor and
-* that capacitance resonate above the zero, here near 11 GHz and clear of the
-* 9 GHz harmonic at 3.0 GHz. One symmetric 6 nH inductor opened at its centre
-* for the capacitor, Q = 8 at 2.75 GHz like the load.
+* holds it under 1 % at the buffer output from 2.5 to 3.0 GHz at every corner.
+* Its 60 fF is kept large against the capacitance across the tank, because the
+* trap's inductor and that capacitance resonate above the zero, and that pole
+* must stay clear of the 9 GHz harmonic at 3.0 GHz. One symmetric 6 nH inductor
+* opened at its centre for the capacitor, Q = 8 at 2.75 GHz like the load.
 ltrap_p OUTP TP 3n
 rtrap_p TP TRAPP 6.48
 xtrap TRAPP TRAPN cap_cmim w=6.32u l=6.32u
@@ -38,10 +46,12 @@ rtrap_n TRAPN TN 6.48
 ltrap_n TN OUTN 3n
 
 * wiring, estimated
+* The outputs and TRAPN carry the bottom plates of the neutralization and trap capacitors.
 cwire_tail TAIL VSS 3f
-cwire_xtail XTAIL VSS 2f
-cwire_outp OUTP VSS 6f
-cwire_outn OUTN VSS 6f
+cwire_xtp XTP VSS 2f
+cwire_xtn XTN VSS 2f
+cwire_outp OUTP VSS 6.7f
+cwire_outn OUTN VSS 6.7f
 cwire_trapp TRAPP VSS 2f
-cwire_trapn TRAPN VSS 2f
+cwire_trapn TRAPN VSS 3.2f
 .ends lo_buffer

@@ -1,9 +1,11 @@
 * lo_ppf: two-stage RC polyphase filter, one input pair driven, four phases out
-.subckt lo_ppf VSS VCM INP INN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT1 OUT2 OUT3 OUT4
+.subckt lo_ppf VSS VCM INP INN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT1 OUT2 OUT3 OUT4 VKEEP
 
 * input coupling to VCM
-xcouple_p INP n1 cap_cmim w=25.77u l=25.77u
-xcouple_n INN n3 cap_cmim w=25.77u l=25.77u
+* 0.6 pF rather than more: the filter then loads the tank less, which gains
+* more at the buffer than the divider loses. The bottom plate faces the tank.
+xcouple_p n1 INP cap_cmim w=20u l=20u
+xcouple_n n3 INN cap_cmim w=20u l=20u
 xbias_1 n1 VCM VSS rppd w=1u l=38u b=0
 xbias_3 n3 VCM VSS rppd w=1u l=38u b=0
 
@@ -16,10 +18,10 @@ xr1_3a n3 s1_3 VSS rppd w=2u l=1.5u b=0
 xr1_3b s1_3 m3 VSS rppd w=2u l=1.5u b=0
 xr1_4a VCM s1_4 VSS rppd w=2u l=1.5u b=0
 xr1_4b s1_4 m4 VSS rppd w=2u l=1.5u b=0
-xc1_1 VCM m1 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf1
-xc1_2 n1 m2 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf1
-xc1_3 VCM m3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf1
-xc1_4 n3 m4 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf1
+xc1_1 VCM m1 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS lo_tcap_ppf1
+xc1_2 n1 m2 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS lo_tcap_ppf1
+xc1_3 VCM m3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS lo_tcap_ppf1
+xc1_4 n3 m4 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS lo_tcap_ppf1
 
 * stage 2, 2.95 GHz: three units in series
 xr2_1a m1 s2_1 VSS rppd w=2u l=1.5u b=0
@@ -34,17 +36,17 @@ xr2_3c t2_3 o3 VSS rppd w=2u l=1.5u b=0
 xr2_4a m4 s2_4 VSS rppd w=2u l=1.5u b=0
 xr2_4b s2_4 t2_4 VSS rppd w=2u l=1.5u b=0
 xr2_4c t2_4 o4 VSS rppd w=2u l=1.5u b=0
-xc2_1 m4 o1 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf2
-xc2_2 m1 o2 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf2
-xc2_3 m2 o3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf2
-xc2_4 m3 o4 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS lo_tcap_ppf2
+xc2_1 m4 o1 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS lo_tcap_ppf2
+xc2_2 m1 o2 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS lo_tcap_ppf2
+xc2_3 m2 o3 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS lo_tcap_ppf2
+xc2_4 m3 o4 G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS lo_tcap_ppf2
 
 * output coupling, the mixer sets its own base bias
 * Branch o4 lags o1 by 90 degrees in this rotation, so it leaves as OUT2.
-xcc_1 o1 OUT1 cap_cmim w=12.06u l=12.06u
-xcc_2 o4 OUT2 cap_cmim w=12.06u l=12.06u
-xcc_3 o3 OUT3 cap_cmim w=12.06u l=12.06u
-xcc_4 o2 OUT4 cap_cmim w=12.06u l=12.06u
+xcc_1 o1 OUT1 cap_cmim w=14.14u l=14.14u
+xcc_2 o4 OUT2 cap_cmim w=14.14u l=14.14u
+xcc_3 o3 OUT3 cap_cmim w=14.14u l=14.14u
+xcc_4 o2 OUT4 cap_cmim w=14.14u l=14.14u
 
 * wiring, estimated
 cwire_n1 n1 VSS 3f
@@ -57,4 +59,10 @@ cwire_o1 o1 VSS 3f
 cwire_o2 o2 VSS 3f
 cwire_o3 o3 VSS 3f
 cwire_o4 o4 VSS 3f
+cwire_inp INP VSS 5.5f
+cwire_inn INN VSS 5.5f
+cwire_out1 OUT1 VSS 3.4f
+cwire_out2 OUT2 VSS 3.4f
+cwire_out3 OUT3 VSS 3.4f
+cwire_out4 OUT4 VSS 3.4f
 .ends lo_ppf

@@ -1,26 +1,35 @@
 * lo_tcap_hp: high-pass series capacitor, 4-bit trim, switched on the LO pin side
-.subckt lo_tcap_hp A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS
-xfixed A B cap_cmim w=17.50u l=17.50u
+.subckt lo_tcap_hp A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
+xfixed A B cap_cmim w=21.31u l=21.31u
 
 * binary bits
 * Switches sit on the pin side, which is held near VDD/4, so they see full gate
 * drive. Widths hold R_on*C_bit near 4 % of tau at tt.
-xcap0 A x0 cap_cmim w=2.81u l=2.81u
-xcap1 A x1 cap_cmim w=4.00u l=4.00u
-xcap2 A x2 cap_cmim w=5.67u l=5.67u
-xcap3 A x3 cap_cmim w=8.05u l=8.05u
-xsw0 x0 G0 B VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u
-xsw1 x1 G1 B VSS sg13_lv_nmos w=5.6u l=0.13u ng=2 as=0.95p ad=0.95p ps=6.28u pd=6.28u
-xsw2 x2 G2 B VSS sg13_lv_nmos w=11.2u l=0.13u ng=4 as=1.90p ad=1.90p ps=12.56u pd=12.56u
-xsw3 x3 G3 B VSS sg13_lv_nmos w=22.4u l=0.13u ng=8 as=3.81p ad=3.81p ps=25.12u pd=25.12u
+xcap0 A x0 cap_cmim w=3.42u l=3.42u
+xcap1 A x1 cap_cmim w=4.87u l=4.87u
+xcap2 A x2 cap_cmim w=6.90u l=6.90u
+xcap3 A x3 cap_cmim w=9.80u l=9.80u
+xsw0 x0 G0 B VSS sg13_lv_nmos w=4.2u l=0.13u ng=2 as=0.71p ad=0.71p ps=4.88u pd=4.88u
+xsw1 x1 G1 B VSS sg13_lv_nmos w=8.4u l=0.13u ng=3 as=1.43p ad=1.43p ps=9.42u pd=9.42u
+xsw2 x2 G2 B VSS sg13_lv_nmos w=16.8u l=0.13u ng=6 as=2.86p ad=2.86p ps=18.84u pd=18.84u
+xsw3 x3 G3 B VSS sg13_lv_nmos w=33.6u l=0.13u ng=12 as=5.71p ad=5.71p ps=37.68u pd=37.68u
 
 * keepers, one a switch node, on while their bit is off
 * An off bit's switch node has no DC path of its own, so it would sit near
 * VSS and swing below it. A long, narrow NMOS on the bit's complement holds
-* it at VCM, about 100 kohm against 20 kohm for the smallest bit at
-* 2.75 GHz. The keeper of an on bit is off and adds no channel to the node.
-xkeep0 x0 GB0 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep1 x1 GB1 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep2 x2 GB2 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep3 x3 GB3 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+* it at VKEEP (VDD/2). At tt it is about 100 kohm, against 20 kohm for the
+* smallest bit at 2.75 GHz; at slow_cold it is near threshold and carries
+* only leakage. The keeper of an on bit is off and adds no channel to the node.
+xkeep0 x0 GB0 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep1 x1 GB1 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep2 x2 GB2 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep3 x3 GB3 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+
+* wiring, estimated
+* bottom plates, Metal5 to substrate: the fixed part's faces the pin, each bit's its switch node
+cwire_b B VSS 6.1f
+cwire_x0 x0 VSS 0.66f
+cwire_x1 x1 VSS 0.93f
+cwire_x2 x2 VSS 1.36f
+cwire_x3 x3 VSS 2.08f
 .ends lo_tcap_hp

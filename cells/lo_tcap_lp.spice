@@ -1,26 +1,34 @@
 * lo_tcap_lp: low-pass shunt capacitor, 4-bit trim, switched to VSS
-.subckt lo_tcap_lp A G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS
-xfixed A VSS cap_cmim w=8.93u l=8.93u
+.subckt lo_tcap_lp A G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
+xfixed A VSS cap_cmim w=10.18u l=10.18u
 
 * binary bits
-* Steps are 5.7 fF rather than 2 % of the section, because the blocking
-* capacitor in series with the branch scales the section's change by 0.75.
-xcap0 A x0 cap_cmim w=2.31u l=2.31u
-xcap1 A x1 cap_cmim w=3.28u l=3.28u
-xcap2 A x2 cap_cmim w=4.67u l=4.67u
-xcap3 A x3 cap_cmim w=6.62u l=6.62u
-xsw0 x0 G0 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsw1 x1 G1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 as=2.04p ad=2.04p ps=13.36u pd=13.36u
-xsw2 x2 G2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 as=4.08p ad=4.08p ps=26.72u pd=26.72u
-xsw3 x3 G3 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=8.16p ad=8.16p ps=52.08u pd=52.08u
+* Steps are 8.6 fF, 2 % of the section with Cin, scaled up because the
+* blocking capacitor in series with the branch shrinks the section's change.
+xcap0 A x0 cap_cmim w=2.83u l=2.83u
+xcap1 A x1 cap_cmim w=4.02u l=4.02u
+xcap2 A x2 cap_cmim w=5.72u l=5.72u
+xcap3 A x3 cap_cmim w=8.11u l=8.11u
+xsw0 x0 G0 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=3 as=1.53p ad=1.53p ps=10.02u pd=10.02u
+xsw1 x1 G1 VSS VSS sg13_lv_nmos w=18u l=0.13u ng=6 as=3.06p ad=3.06p ps=20.04u pd=20.04u
+xsw2 x2 G2 VSS VSS sg13_lv_nmos w=36u l=0.13u ng=12 as=6.12p ad=6.12p ps=40.08u pd=40.08u
+xsw3 x3 G3 VSS VSS sg13_lv_nmos w=72u l=0.13u ng=18 as=12.24p ad=12.24p ps=78.12u pd=78.12u
 
 * keepers, one a switch node, on while their bit is off
 * An off bit's switch node has no DC path of its own, so it would sit near
 * VSS and swing below it. A long, narrow NMOS on the bit's complement holds
-* it at VCM, about 100 kohm against 20 kohm for the smallest bit at
-* 2.75 GHz. The keeper of an on bit is off and adds no channel to the node.
-xkeep0 x0 GB0 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep1 x1 GB1 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep2 x2 GB2 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep3 x3 GB3 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+* it at VKEEP (VDD/2). At tt it is about 100 kohm, against 20 kohm for the
+* smallest bit at 2.75 GHz; at slow_cold it is near threshold and carries
+* only leakage. The keeper of an on bit is off and adds no channel to the node.
+xkeep0 x0 GB0 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep1 x1 GB1 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep2 x2 GB2 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep3 x3 GB3 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+
+* wiring, estimated
+* bottom plates, Metal5 to substrate: the fixed part's is VSS, each bit's faces its switch node
+cwire_x0 x0 VSS 0.62f
+cwire_x1 x1 VSS 0.87f
+cwire_x2 x2 VSS 1.20f
+cwire_x3 x3 VSS 1.75f
 .ends lo_tcap_lp

@@ -1,5 +1,5 @@
 * lo_tcap_ppf1: first polyphase stage capacitor, 4-bit trim
-.subckt lo_tcap_ppf1 A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS
+.subckt lo_tcap_ppf1 A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
 xfixed A B cap_cmim w=8.79u l=8.79u
 
 * binary bits, switched on the stage output side
@@ -15,10 +15,19 @@ xsw3 x3 G3 B VSS sg13_lv_nmos w=11.2u l=0.13u ng=4 as=1.90p ad=1.90p ps=12.56u p
 * keepers, one a switch node, on while their bit is off
 * An off bit's switch node has no DC path of its own, so it would sit near
 * VSS and swing below it. A long, narrow NMOS on the bit's complement holds
-* it at VCM, about 100 kohm against 20 kohm for the smallest bit at
-* 2.75 GHz. The keeper of an on bit is off and adds no channel to the node.
-xkeep0 x0 GB0 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep1 x1 GB1 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep2 x2 GB2 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep3 x3 GB3 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+* it at VKEEP (VDD/2). At tt it is about 100 kohm, against 20 kohm for the
+* smallest bit at 2.75 GHz; at slow_cold it is near threshold and carries
+* only leakage. The keeper of an on bit is off and adds no channel to the node.
+xkeep0 x0 GB0 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep1 x1 GB1 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep2 x2 GB2 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep3 x3 GB3 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+
+* wiring, estimated
+* bottom plates, Metal5 to substrate, on the stage output and the switch nodes
+cwire_b B VSS 1.8f
+cwire_x0 x0 VSS 0.32f
+cwire_x1 x1 VSS 0.40f
+cwire_x2 x2 VSS 0.53f
+cwire_x3 x3 VSS 0.72f
 .ends lo_tcap_ppf1

@@ -1,13 +1,14 @@
 * lo_tcap_ppf2: second polyphase stage capacitor, 4-bit trim
-.subckt lo_tcap_ppf2 A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VCM VSS
+.subckt lo_tcap_ppf2 A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
 xfixed A B cap_cmim w=6.67u l=6.67u
 
 * binary bits, switched on the stage output side
 * The 1.6 fF step is below the smallest cap_cmim, so the LSB is the smallest
-* unit (2.1 fF) in series with 4.6 fF, one each side of its switch. A node between
-* two plates would have no DC path, while both switch nodes have a keeper.
-* The switch junctions add about 1.7 fF to the far side.
-xcap0 A x0 cap_cmim w=1.14u l=1.14u
+* unit that rule MIM.f allows (1.15 um square, 2.0 fF) in series with 4.6 fF,
+* one each side of its switch. A node between two plates would have no DC
+* path, while both switch nodes have a keeper. The switch junctions add about
+* 1.7 fF to the far side.
+xcap0 A x0 cap_cmim w=1.15u l=1.15u
 xcap0s z0 B cap_cmim w=1.70u l=1.70u
 xcap1 A x1 cap_cmim w=1.40u l=1.40u
 xcap2 A x2 cap_cmim w=2.00u l=2.00u
@@ -20,11 +21,20 @@ xsw3 x3 G3 B VSS sg13_lv_nmos w=7.4u l=0.13u ng=2 as=1.26p ad=1.26p ps=8.08u pd=
 * keepers, one a switch node, on while their bit is off
 * An off bit's switch node has no DC path of its own, so it would sit near
 * VSS and swing below it. A long, narrow NMOS on the bit's complement holds
-* it at VCM, about 100 kohm against 20 kohm for the smallest bit at
-* 2.75 GHz. The keeper of an on bit is off and adds no channel to the node.
-xkeep0 x0 GB0 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep0s z0 GB0 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep1 x1 GB1 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep2 x2 GB2 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-xkeep3 x3 GB3 VCM VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+* it at VKEEP (VDD/2). At tt it is about 100 kohm, against 20 kohm for the
+* smallest bit at 2.75 GHz; at slow_cold it is near threshold and carries
+* only leakage. The keeper of an on bit is off and adds no channel to the node.
+xkeep0 x0 GB0 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep0s z0 GB0 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep1 x1 GB1 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep2 x2 GB2 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+xkeep3 x3 GB3 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+
+* wiring, estimated
+* bottom plates, Metal5 to substrate, on the stage output and the switch nodes
+cwire_b B VSS 1.7f
+cwire_x0 x0 VSS 0.30f
+cwire_x1 x1 VSS 0.33f
+cwire_x2 x2 VSS 0.43f
+cwire_x3 x3 VSS 0.56f
 .ends lo_tcap_ppf2

@@ -5,12 +5,54 @@ source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval tester {}
 
+# Text of a netlist with its .include files in place
+proc tester::netlist_text {path {depth 0}} {
+    if {![file readable $path]} {
+        error "netlist $path is missing"
+    }
+    if {$depth > 8} {
+        error "netlist $path: includes nest too deep"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    set result ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> file]} {
+            set file [file join [file dirname $path] $file]
+            append result [tester::netlist_text $file [expr {$depth + 1}]] \n
+        } else {
+            append result $line \n
+        }
+    }
+    return $result
+}
+
+# Blocks around the array that the netlist lacks. The array's own configuration
+# lists lo_array alone, so its benches bring in the schematic buffers and bias.
+proc tester::missing_cells {netlist} {
+    set text [tester::netlist_text $netlist]
+    if {![regexp -nocase -line {^\s*\.subckt\s+lo_array\s} $text]} {
+        error "netlist $netlist has no lo_array"
+    }
+    set missing {}
+    foreach cell {lo_buffer lo_bias} {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+            lappend missing $cell
+        }
+    }
+    return $missing
+}
+
 # Supply, bias and LO pins as on the tester: powered, LO source quiet, outputs
 # loaded by the mixer fixture so that every net has its real DC path.
 proc tester::powered_top {trim_bits} {
     lassign $trim_bits t0 t1 t2 t3
     set lines {}
     lappend lines ".include [spice::netlist]"
+    foreach cell [tester::missing_cells [spice::netlist]] {
+        lappend lines ".include [file join [spice::root] cells $cell.spice]"
+    }
     lappend lines ".include [file join [spice::root] cells/pawoctetlo.spice]"
     lappend lines ".include [file join [spice::root] benches/lo_source.spice]"
     lappend lines ".include [file join [spice::root] benches/mixer_load.spice]"

@@ -226,12 +226,195 @@ set ascii [read $fd]
 close $fd
 write_bytes broken_ascii_truncated.raw [string range $ascii 0 end-300]
 
+# Known time constants for rc_trim: shifter branches of 139.6 and 150 ps (HP),
+# 24 and 26 ps (LP), filter a of 62.4 / 54 ps, and filter b of 70 ps whose second
+# stage has 45 ps in branches 2 and 4 and 47.25 ps in 1 and 3 (mean 46.125 ps).
+# The reversed filter rejects the other sequence, so it has no null to find.
+set deck "$generator: shifter branches and polyphase filters of known time constants
+.subckt ppf inp inn m1 m2 m3 m4 o1 o2 o3 o4 r1=1k c1=62.4f r2=1.5k c2=36f c2odd=36f
+r1_1 inp m1 {r1}
+c1_1 0 m1 {c1}
+r1_2 0 m2 {r1}
+c1_2 inp m2 {c1}
+r1_3 inn m3 {r1}
+c1_3 0 m3 {c1}
+r1_4 0 m4 {r1}
+c1_4 inn m4 {c1}
+r2_1 m1 o1 {r2}
+c2_1 m4 o1 {c2odd}
+r2_2 m2 o2 {r2}
+c2_2 m1 o2 {c2}
+r2_3 m3 o3 {r2}
+c2_3 m2 o3 {c2odd}
+r2_4 m4 o4 {r2}
+c2_4 m3 o4 {c2}
+cc1 o1 q1 200f
+cc2 o2 q2 200f
+cc3 o3 q3 200f
+cc4 o4 q4 200f
+rq1 q1 q3 5k
+rq2 q2 q4 5k
+cq1 q1 0 50f
+cq2 q2 0 50f
+cq3 q3 0 50f
+cq4 q4 0 50f
+.ends
+.subckt ppf_reversed inp inn m1 m2 m3 m4 o1 o2 o3 o4
+r1_1 inp m1 1k
+c1_1 0 m1 62.4f
+r1_2 0 m2 1k
+c1_2 inn m2 62.4f
+r1_3 inn m3 1k
+c1_3 0 m3 62.4f
+r1_4 0 m4 1k
+c1_4 inp m4 62.4f
+r2_1 m1 o1 1.5k
+c2_1 m2 o1 36f
+r2_2 m2 o2 1.5k
+c2_2 m3 o2 36f
+r2_3 m3 o3 1.5k
+c2_3 m4 o3 36f
+r2_4 m4 o4 1.5k
+c2_4 m1 o4 36f
+co1 o1 0 50f
+co2 o2 0 50f
+co3 o3 0 50f
+co4 o4 0 50f
+.ends
+vlop source_p 0 dc 0 ac 0.5
+vlon source_n 0 dc 0 ac 0.5 180
+rlop source_p lop 50
+rlon source_n lon 50
+chp_p lop hpp 1p
+rhp_p hpp 0 139.6
+chp_n lon hpn 1p
+rhp_n hpn 0 150
+rlp_p lop lpp 100
+clp_p lpp 0 240f
+rlp_n lon lpn 100
+clp_n lpn 0 260f
+rap lop ap 100
+ran lon an 100
+rbp lop bp 100
+rbn lon bn 100
+xa ap an am1 am2 am3 am4 ao1 ao2 ao3 ao4 ppf
+xb bp bn bm1 bm2 bm3 bm4 bo1 bo2 bo3 bo4 ppf c1=70f c2=30f c2odd=31.5f
+xr ap an rm1 rm2 rm3 rm4 ro1 ro2 ro3 ro4 ppf_reversed
+ia_p 0 am1 dc 0 ac 0
+ia_n am3 0 dc 0 ac 0
+ib_p 0 bm1 dc 0 ac 0
+ib_n bm3 0 dc 0 ac 0
+.control
+set num_threads=1
+set filetype=binary
+ac lin 1 2.75e9 2.75e9
+write rc_null_shifter.raw v(lop) v(lon) v(hpp) v(hpn) v(lpp) v(lpn)
+ac lin 211 1.35e9 5.55e9
+let ap = v(ap)
+let an = v(an)
+let bp = v(bp)
+let bn = v(bn)
+foreach k 1 2 3 4
+  let a_m\$k = v(am\$k)
+  let a_o\$k = v(ao\$k)
+  let b_m\$k = v(bm\$k)
+  let b_o\$k = v(bo\$k)
+end
+write rc_null_sweep.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o3 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
+write rc_null_no_o3.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
+foreach k 1 2 3 4
+  let a_m\$k = v(rm\$k)
+  let a_o\$k = v(ro\$k)
+end
+write rc_null_reversed.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o3 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
+alter @vlop\[acmag\] = 0
+alter @vlon\[acmag\] = 0
+alter @ia_p\[acmag\] = 1m
+alter @ia_n\[acmag\] = 1m
+ac lin 211 1.35e9 5.55e9
+let ap = v(ap)
+let an = v(an)
+let bp = v(bp)
+let bn = v(bn)
+foreach k 1 2 3 4
+  let a_m\$k = v(am\$k)
+  let a_o\$k = v(ao\$k)
+  let b_m\$k = v(bm\$k)
+  let b_o\$k = v(bo\$k)
+end
+write rc_null_a.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o3 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
+alter @ia_p\[acmag\] = 0
+alter @ia_n\[acmag\] = 0
+alter @ib_p\[acmag\] = 1m
+alter @ib_n\[acmag\] = 1m
+ac lin 211 1.35e9 5.55e9
+let ap = v(ap)
+let an = v(an)
+let bp = v(bp)
+let bn = v(bn)
+foreach k 1 2 3 4
+  let a_m\$k = v(am\$k)
+  let a_o\$k = v(ao\$k)
+  let b_m\$k = v(bm\$k)
+  let b_o\$k = v(bo\$k)
+end
+write rc_null_b.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o3 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
+.endc
+.end
+"
+write_text rc_null.cir $deck
+set previous [pwd]
+cd $cases
+set status [catch {exec ngspice -b rc_null.cir < /dev/null > rc_null.log 2>@1} message]
+cd $previous
+if {$status} {
+    error "ngspice failed on rc_null.cir: $message"
+}
+file delete [file join $cases rc_null.log]
+set fd [open [file join $cases rc_null_sweep.raw] rb]
+set sweep [read $fd]
+close $fd
+write_bytes rc_null_truncated.raw [string range $sweep 0 end-1000]
+
+# Netlists of the array, as the schematic and as a flat extraction
+write_text netlist_hierarchical.spice "* $generator: an array of two filters
+.subckt lo_ppf VSS INP OUT1
+r1 INP m1 1k
+r2 m1 OUT1 1k
+c1 m1 VSS 10f
+.ends lo_ppf
+.subckt lo_array VSS A B
++ OUT0 OUT1
+xppf_a VSS A OUT0 lo_ppf
+xppf_b VSS B OUT1
++ lo_ppf
+.ends lo_array
+"
+write_text netlist_flat.spice "* $generator: the same array extracted flat
+.subckt lo_array VSS A B OUT0 OUT1
+xr1 A xppf_a_m1 VSS rppd w=2u l=1.5u
+xr2 xppf_a_m1 OUT0 VSS rppd w=2u l=1.5u
+xc1 xppf_a_m1 VSS cap_cmim w=2u l=2u
+xr3 B xppf_b_m1 VSS rppd w=2u l=1.5u
+xr4 xppf_b_m1 OUT1 VSS rppd w=2u l=1.5u
+xc2 xppf_b_m1 VSS cap_cmim w=2u l=2u
+.ends lo_array
+.subckt lo_buffer VDD VSS INP INN OUTP OUTN NBIAS NBIASX
+.ends lo_buffer
+"
+write_text netlist_no_array.spice "* $generator: buffers with no array
+.subckt lo_buffer VDD VSS INP INN OUTP OUTN NBIAS NBIASX
+.ends lo_buffer
+.subckt lo_bias VDD VSS IBIAS NB_A NB_B NBX_A NBX_B VB
+.ends lo_bias
+"
+
 write_text README.md "# Test cases
 
 Every file in this folder is generated by tests/make_cases.tcl, which writes them
 all again when run with tclsh. The raw files carry the generator in their title line.
 Synthetic waveforms are deterministic (the jittered grid uses a fixed seed). The
-files rc_*.raw come from ngspice running rc_step.cir, so
+files rc_*.raw come from ngspice running rc_step.cir and rc_null.cir, so
 only their Date line changes from run to run.
 "
 puts "cases written to $cases"

@@ -7,8 +7,8 @@ by capacitor area.
 
 | section | resistor | capacitor at code 7 (tt) | tau_nom |
 |---|---|---|---|
-| shifter HP | 1 unit to VB | lo_tcap_hp, 547 fF series, plus Cin at the gate | 139.6 ps |
-| shifter LP | 2 units in parallel, behind a 1.5 pF blocking capacitor | lo_tcap_lp, 180 fF shunt, plus Cin | 24.0 ps |
+| shifter HP | 1 unit beside 2 in series (152 ohm) to VB | lo_tcap_hp, 806 fF series, plus Cin at the gate | 139.6 ps |
+| shifter LP | 3 units in parallel (76 ohm), behind a 3.2 pF blocking capacitor | lo_tcap_lp, 240 fF shunt, plus Cin | 24.0 ps |
 | PPF stage 1 | 2 units in series | lo_tcap_ppf1, 136 fF | 62.4 ps |
 | PPF stage 2 | 3 units in series | lo_tcap_ppf2, 79 fF | 54.0 ps |
 | replica | 8 units in series, RREP to VSS | | |
@@ -17,13 +17,14 @@ by capacitor area.
 
 The LO pins and the filter nodes sit at VCM, about VDD/4 (0.30 V at tt), from a divider of
 four equal rppd segments decoupled by 2 pF. The high-pass branch returns to VB, so the
-buffer gates see VB, and the low-pass branch is AC-coupled by 1.5 pF and held at VB through
+buffer gates see VB, and the low-pass branch is AC-coupled by 3.2 pF and held at VB through
 20 kohm. At this common mode every trim switch is a single NMOS with its gate at VDD, so it
 has 0.8 to 0.9 V of gate drive at tt. Note that the pins no longer sit at VB as the
 architecture's shifter section describes, so this change needs the same review as any
 other change to the architecture.
 
-The filters take AP/AN through 1 pF and 10 kohm to VCM. The second input pair of
+The filters take AP/AN through 0.6 pF and 10 kohm to VCM, and the outputs leave through
+300 fF. The second input pair of
 stage 1 is tied to VCM. The second output of each filter lags the first by 90 degrees after
 o4 is brought out as OUT2 and o2 as OUT4. An .ac run at tt gives OUT1 to OUT7 at -45.0,
 -90.0, -135.0, -180.0, +135.0, +90.0 and +45.0 degrees from OUT0 at 2.75 GHz, and within
@@ -35,8 +36,54 @@ One 4-bit binary code drives every lo_tcap through lo_trim_driver (two inverters
 A bit is a cap_cmim from the plate node to a switch node and an NMOS from there to the
 other side. The bits are sized so that the whole section moves by about 2 % of tau a code,
 with Cin counted in the shifter's total. Switch widths hold R_on*C_bit near 4 % of tau at
-tt. An off switch node has no DC path except the switch's own leakage, so it settles to
-the level of the far side, which is VCM or VSS.
+tt. An off bit's switch node is held at VCM by a keeper, a long and narrow NMOS (w = 0.15 um,
+l = 2 um) whose gate is the bit's complement. It is about 100 kohm, against 20 kohm for the
+smallest bit at 2.75 GHz, and the keeper of an on bit is off.
+
+The switch nodes carry the signal that their bit couples from its plate, so an off node
+swings about VCM. `benches/device_voltage.tcl` runs the whole top after trim and at codes 0
+and 15, 8 ns to settle and ten LO periods measured, and reports the following figures.
+
+| figure | what it is |
+|---|---|
+| offnode_min_v | lowest voltage of any off bit's switch node (x0 to x3, z0) |
+| off_vgs_max_v | largest gate-source voltage of an off switch, its lower terminal as source |
+| on_vgs_min_v | smallest gate-source voltage of an on switch, the same way |
+| mos_v_max | largest voltage between gate, drain and source of any thin-oxide MOS |
+| gate_bulk_v_max | largest gate-to-bulk voltage |
+| junction_v_max | largest drain- or source-to-bulk voltage |
+
+The bench finds every MOS in the netlist, so the same run covers the schematic and a flat
+extraction. Switches are the NMOS gated by G0 to G3, and keepers those gated by GB0 to GB3
+that share a node with a switch. Results on the schematic of commit 903c72b, worst of the trim code, code 0
+and code 15:
+
+| corner | flo | offnode_min_v | off_vgs_max_v | on_vgs_min_v | mos_v_max | gate_bulk_v_max |
+|---|---|---|---|---|---|---|
+| fast_hot | 3.0 GHz | 0.088 | 0.0007 | 0.571 | 1.322 | 1.716 |
+| fast_hot | 2.5 GHz | 0.088 | 0.0007 | 0.572 | 1.322 | 1.724 |
+| slow_cold | 3.0 GHz | 0.051 | 0.0021 | 0.656 | 1.225 | 1.437 |
+| slow_cold | 2.5 GHz | 0.035 | 0.0021 | 0.639 | 1.267 | 1.481 |
+| fast_hot, 1.08 V | 3.0 GHz | 0.047 | 0.0007 | 0.657 | 1.147 | 1.453 |
+| fast_hot, 1.08 V | 2.5 GHz | 0.048 | 0.0008 | 0.656 | 1.155 | 1.461 |
+
+The lowest off node is always a bit of xc1_2 or xc1_4, whose plate is a filter input (n1 or
+n3) and carries the largest swing. The largest off-switch VGS belongs to an LP switch, whose
+source is VSS, and is the 0.5 to 2 mV that its gate line carries. The largest voltage across
+a device is VDD on the trim gates. The cross-coupled pair's gate reaches VDD + 0.4 V against its grounded bulk,
+which is above the 1.65 V that the SG13G2 Process Specification (sections 2.1 and 2.2)
+allows for VGS. While that device conducts, the oxide sees the gate against the channel, which its VGS
+of at most 1.32 V bounds. The drains reach the same 1.72 V against the bulk, well inside the
+junction's rating.
+
+VCM sets the floor of the off nodes and the gate drive of the on switches together. Raising
+it from VDD/4 to 0.30 VDD lifts every off node by 54 mV at 1.08 V, but takes as much from
+the on switches' VGS at their positive peak and raises R_on*C_bit at ss from 7.1 to 9.2 % of
+tau (VDD/3: 11.4 %), from `benches/tcap_sweep.tcl` with its switch-side level moved. The off
+nodes need not sit at VCM, though. With the keepers tied to the divider's middle tap (VDD/2)
+instead, a trial netlist with larger buffer swing read 0.30 V for the lowest off node at
+slow_cold and 2.5 GHz (3 mV with the keepers at VCM), with the swing, phase error, on-switch
+drive and time constants unchanged to within 0.5 %, 0.12 degree, 3 mV and 0.3 %.
 
 The LSB of lo_tcap_ppf2 needs 1.6 fF, below the kit's 2.1 fF minimum. It is the smallest
 unit in series with 4.6 fF, one on each side of its switch, so that neither node is a
@@ -57,18 +104,75 @@ the slow corner the measured tau moves by less than 0.1 %.
 
 ## Time constants after trim
 
-`benches/rc_trim.tcl` reads the replica at 27 C, maps it to a code and measures every
-section on the whole top by .ac at 2.75 GHz. The shifter's tau comes from the phase of each
-gate against its LO pin. The filter's tau is the unit resistance read from the replica at
-the corner's temperature times the stage's units times C_section. C_section is
-Im(I/V)/omega of the fixed capacitor and the bits that are on.
+`benches/rc_trim.tcl` reads the replica at 27 C, maps it to a code and runs the whole top
+by .ac at that code, with the LO source, the schematic buffers and bias, and the mixer
+loads, so the buffers' Cin and Miller current count. Every time constant is read from the
+network's own response at nets that the drawn array labels, so the same bench runs on the
+schematic and on the extracted array.
 
-The current of an off bit is left out. It flows through the bit into its switch's junction
-and gate, a shunt to VSS on the plate node that does not move the filter's null. Counting
-it would make branches disagree. In stage 1 the plate of two branches is VCM (AC ground)
-and of the other two a driven input, so the count would include the residue in one pair
-only. That is 59.1 against 63.0 ps at code 7 and about 9 % apart at code 2. The residue
-is listed by tcap_sweep instead.
+The shifter's tau comes from the phase of each gate (HPP, HPN, LPP, LPN) against its LO pin
+at 2.75 GHz. A high pass leads by atan(1/(w tau)) and a low pass lags by atan(w tau). The
+low-pass phase includes the blocking capacitor, as the 45 degree step does.
+
+A filter stage's tau comes from its null. Branch k of a stage takes its resistor from input
+k and its capacitor from input k-1, so the sequence v1 + j v2 - v3 - j v4 of its four outputs
+vanishes at w R C = 1, whatever the outputs drive as long as the four loads are equal. The
+bench sweeps 1.35 to 5.55 GHz in 20 MHz steps. For stage 1 it forms that sequence at the
+outputs (m1 to m4) over the drive AP - AN. The second input pair of stage 1 is VCM, which the
+sequence cancels. The null is the closest approach of that ratio to zero, interpolated
+within a step, and tau = 1/(2 pi f_null). It must lie inside the sweep and at least 20 times
+below the ratio's median, so a filter of the other rotation or two exchanged branches give
+no figure.
+
+Stage 2 needs a second drive. Its input (m1 to m4) carries little of the rejected sequence,
+so branches that differ two by two (1 and 3 against 2 and 4) leak enough of the passed
+sequence into it to fill the null. On an ideal filter whose stage-2 branches 1 and 3 are
+2 % larger, the plain null is 0.18 of the median deep and sits at +2 % instead of the mean
++1 %. The bench therefore runs the sweep again with the LO quiet and a 1 mA test current
+into m1 and out of m3 of each filter. The two drives give the rejected sequence's own
+transfer apart from the leak, and its null is the stage's mean tau (within 0.02 % for 5 %
+and 0.1 % for 10 % of such a difference).
+
+The null counts R times every capacitance across a branch. That includes the series part of
+each off bit (the bit in series with its switch's drain-source capacitance) and any coupling
+from input k-1 to output k that the layout adds. Capacitance from a node to ground (plates,
+wiring, junctions) loads the filter but does not move its null, so it is not part of tau.
+Each stage gives the mean of its four branches. Stage 1 cannot be driven a second way,
+because its second input pair is VCM, so a two-by-two difference in stage 1 shows at half
+its size, and an uneven stage 2 moves stage 1's null slightly (0.2 % for the 5 % case of the
+tests). The schematic's nulls are 0.02 of the median deep, because the switches' R_on and the
+distributed rppd make the branch admittances complex.
+
+The bench probes these nets of the array, which the layout labels with the flattened
+schematic name:
+
+| filter | stage-1 outputs | stage-2 outputs |
+|---|---|---|
+| PPF A | xppf_a_m1, xppf_a_m2, xppf_a_m3, xppf_a_m4 | xppf_a_o1, xppf_a_o2, xppf_a_o3, xppf_a_o4 |
+| PPF B | xppf_b_m1, xppf_b_m2, xppf_b_m3, xppf_b_m4 | xppf_b_o1, xppf_b_o2, xppf_b_o3, xppf_b_o4 |
+
+The test currents go into m1 and out of m3 of each filter, and the ports HPP to BN are the
+rest. Each net is looked up under xdut.xarray in the netlist itself, as xppf_a.m1 in the
+schematic or xppf_a_m1 in a flat extraction, and a net that is not there stops the bench. In the array's own configuration the netlist holds lo_array
+alone, and the bench includes cells/lo_buffer.spice and cells/lo_bias.spice for it.
+
+| corner | code | tau_err_pct | HP | LP | A1 / B1 | A2 / B2 |
+|---|---|---|---|---|---|---|
+| tt | 7 | 0.62 | 140.3 | 24.02 | 62.38 | 53.67 |
+| slow | 3 | 0.98 | 141.0 | 23.89 | 62.54 | 53.75 |
+| fast | 12 | 2.13 | 140.8 | 24.51 | 62.96 | 54.57 |
+| slow_cold (cap wcs) | 3 | 10.03 | 153.6 | 25.48 | 68.40 | 58.79 |
+| fast_hot (cap bcs) | 12 | 9.08 | 128.9 | 22.56 | 56.73 | 49.20 |
+
+The time constants are in ps, from `signoff sim` of the rc_trim bench on the schematic of
+commit 903c72b with its trim table. At the capacitor corners the MIM moves by 10 %, which
+the replica cannot see. Those two corners are reported and not bound. Against the earlier
+measurement (unit resistance times the current in the fixed part and the bits that are on),
+the filter stages read -0.1 to +0.7 % apart, since that count left out the off bits and the
+switch capacitance across each branch. Regenerated with the null measurement, the trim
+table's centres move by -0.45 to +0.2 %, against a step of about 2 %. The table was taken
+with the stage-2 null from one drive. On a symmetric schematic both forms read the same,
+which a rerun at tt confirmed to 0.01 ps.
 
 `tcl/make_trim_table.tcl` runs the measurement at tt for every code at -40, 27 and 125 C.
 For each code, the replica ratio that centres the lowest and highest tau/tau_nom of all
@@ -79,24 +183,15 @@ The unit itself barely moves with temperature at tt. The replica reads +0.16 % a
 +0.31 % at 125 C against 27 C, because the ends' TC cancels the body's first-order TC and
 the kit's TC2 (0.4 ppm/K^2) gives only +0.4 % at 125 C.
 
-| corner | code | tau_err_pct | HP | LP | A1 / B1 | A2 / B2 |
-|---|---|---|---|---|---|---|
-| tt | 7 | 0.86 | 140.2 | 24.02 | 62.28 | 53.54 |
-| slow | 3 | 0.66 | 140.5 | 23.87 | 62.54 | 53.74 |
-| fast | 12 | 1.92 | 141.3 | 24.46 | 62.96 | 54.28 |
-| slow_cold (cap wcs) | 3 | 9.59 | 152.6 | 25.37 | 68.38 | 58.87 |
-| fast_hot (cap bcs) | 12 | 9.46 | 128.5 | 22.40 | 56.63 | 48.89 |
-
-The time constants are in ps. These come from the rc_trim bench run on headers and netlists
-that signoff wrote. The run used local fixes for faults in the shared Tcl and the LO source
-fixture (see below), not `signoff sim` itself. At the capacitor corners the MIM moves by
-10 %, which the replica cannot see. Those two corners are reported and not bound.
-
 `benches/replica_track.sp` compares the replica with the HP return resistor in place and
 with copies of the LP and filter strings, at -40, 27 and 125 C. The largest difference is
 0.19 % (tt), 0.20 % (slow) and 0.17 % (fast).
 
 ## Design failures met
+
+- rc_trim took each filter capacitor's current at the kit capacitor's internal node
+  (xfixed.1), which a flat extraction does not have, and would have missed the drawn
+  coupling across a branch. It now reads each stage's null at labelled nets.
 
 - Transmission gates at a mid-rail common mode (0.6 V) gave R_on*C_off of 6.7 ps at tt and
   15 ps at ss. Holding R_on*C_bit to 4 % of tau then left an off residue larger than the
@@ -119,13 +214,15 @@ with copies of the LP and filter strings, at -40, 27 and 125 C. The largest diff
 ## Open points
 
 - VB from the current lo_bias is 1.10 V at tt, not 0.6 to 0.75 V.
-- The chain from buffer drain to mixer base loses 9.0 dB at tt (AP 1.38 V to OUT0 0.49 V
-  in the .ac run), against the 8 dB budget. Of that, 1.2 dB is the 1 pF input coupling.
-  2 pF would recover about 0.6 dB at 1300 um^2.
-- At tt the HP gate is 0.5 dB above the LP gate (0.325 against 0.306 of the pin's 0.389).
-- Estimated area, from device sizes: 10300 um^2 of MIM, 1400 um^2 of rppd and 800 um^2
-  of MOS. That is about 27000 um^2 (165 x 165 um) with spacing, dummies and routing,
-  inside 200 x 200 um. The largest parts are the VCM decoupling (1330 um^2), the four
-  input couplings (2650 um^2) and the two LP blocking capacitors (2000 um^2).
+- The chain from buffer drain to mixer base loses 10.0 dB at tt in transient
+  (`buffer_ppf_loss`), against the 8 dB budget. A larger input coupling does not buy it
+  back, because the filter then loads the tank harder (see the buffer notes).
+- At tt and 2.75 GHz the two gates are within 0.05 dB (227 against 228 mV pk diff). At
+  2.5 GHz the HP gate falls behind by up to 0.9 dB at ss_bcs and fast_hot at 1.08 V
+  (`shifter_buffers`), which the limiting buffers absorb (amp_imb_db at most 0.47 dB).
+- Estimated area, from device sizes: 12400 um^2 of MIM, 1500 um^2 of rppd and 900 um^2
+  of MOS. That is about 30000 um^2 (175 x 175 um) with spacing, dummies and routing,
+  inside 200 x 200 um. The largest parts are the two LP blocking capacitors (4200 um^2),
+  the four input couplings (1600 um^2) and the VCM decoupling (1330 um^2).
 - The trim table depends on Cin and Miller of lo_buffer. Regenerate it with
   `tclsh tcl/make_trim_table.tcl` whenever the buffer changes.
