@@ -1,18 +1,29 @@
 # pawoctetlo: tests, sign-off and block benches
 
 CONFIG := signoff/pawoctetlo.toml
+ARRAY_CONFIG := signoff/lo_array.toml
 SIM := signoff sim $(CONFIG)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: check test signoff lo lo-untrimmed lo-off rc-trim cases trim-table \
+.PHONY: check test layout signoff lo lo-untrimmed lo-off rc-trim cases trim-table \
 	shifter-buffers buffer-ppf-loss tcap-sweep replica-track
 
-# The test command of the README: Tcl tests, then the whole sign-off
-check: test signoff
+# The test command of the README: Tcl tests, the layout from source, then the whole sign-off
+check: test layout signoff
 
 test:
 	tclsh tests/all.tcl
 
-signoff:
+# The drawn array, always redrawn from the script and the netlists
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/lo_array.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/plot_layout.py
+
+signoff: layout
+	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
 
 # Main bench at typical, 2.75 GHz

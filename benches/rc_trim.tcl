@@ -232,10 +232,15 @@ proc rc_trim::taus {shifter sweep injected} {
                 }
             }
         }
-        dict lappend taus ${path}1 [expr {[rc_trim::stage_tau $frequencies $drive \
-            $nodes(lo,m)] * 1e12}]
-        dict lappend taus ${path}2 [expr {[rc_trim::stage_tau_two $frequencies $nodes(lo,m) \
-            $nodes(lo,o) $nodes(injected,m) $nodes(injected,o)] * 1e12}]
+        if {[catch {rc_trim::stage_tau $frequencies $drive $nodes(lo,m)} tau]} {
+            error "filter $path, stage 1: $tau"
+        }
+        dict lappend taus ${path}1 [expr {$tau * 1e12}]
+        if {[catch {rc_trim::stage_tau_two $frequencies $nodes(lo,m) $nodes(lo,o) \
+                $nodes(injected,m) $nodes(injected,o)} tau]} {
+            error "filter $path, stage 2: $tau"
+        }
+        dict lappend taus ${path}2 [expr {$tau * 1e12}]
     }
     return $taus
 }

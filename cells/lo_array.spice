@@ -36,16 +36,4 @@ xrep_5 rep_4 rep_5 VSS rppd w=2u l=1.5u b=0
 xrep_6 rep_5 rep_6 VSS rppd w=2u l=1.5u b=0
 xrep_7 rep_6 rep_7 VSS rppd w=2u l=1.5u b=0
 xrep_8 rep_7 VSS VSS rppd w=2u l=1.5u b=0
-
-* wiring, estimated
-cwire_vcm VCM VSS 10f
-cwire_out0 OUT0 VSS 5f
-cwire_out1 OUT1 VSS 5f
-cwire_out2 OUT2 VSS 5f
-cwire_out3 OUT3 VSS 5f
-cwire_out4 OUT4 VSS 5f
-cwire_out5 OUT5 VSS 5f
-cwire_out6 OUT6 VSS 5f
-cwire_out7 OUT7 VSS 5f
-cwire_rrep RREP VSS 5f
 .ends lo_array

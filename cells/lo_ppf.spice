@@ -47,22 +47,4 @@ xcc_1 o1 OUT1 cap_cmim w=14.14u l=14.14u
 xcc_2 o4 OUT2 cap_cmim w=14.14u l=14.14u
 xcc_3 o3 OUT3 cap_cmim w=14.14u l=14.14u
 xcc_4 o2 OUT4 cap_cmim w=14.14u l=14.14u
-
-* wiring, estimated
-cwire_n1 n1 VSS 3f
-cwire_n3 n3 VSS 3f
-cwire_m1 m1 VSS 3f
-cwire_m2 m2 VSS 3f
-cwire_m3 m3 VSS 3f
-cwire_m4 m4 VSS 3f
-cwire_o1 o1 VSS 3f
-cwire_o2 o2 VSS 3f
-cwire_o3 o3 VSS 3f
-cwire_o4 o4 VSS 3f
-cwire_inp INP VSS 5.5f
-cwire_inn INN VSS 5.5f
-cwire_out1 OUT1 VSS 3.4f
-cwire_out2 OUT2 VSS 3.4f
-cwire_out3 OUT3 VSS 3.4f
-cwire_out4 OUT4 VSS 3.4f
 .ends lo_ppf

@@ -39,10 +39,4 @@ xlp_n LPN G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS lo_tcap_lp
 * low-pass gate bias, 20 kohm against 76 ohm
 xbias_lpp LPP VB VSS rppd w=1u l=76u b=0
 xbias_lpn LPN VB VSS rppd w=1u l=76u b=0
-
-* wiring, estimated
-cwire_lbp LBP VSS 2f
-cwire_lbn LBN VSS 2f
-cwire_lop LOP VSS 21f
-cwire_lon LON VSS 21f
 .ends lo_shifter

@@ -24,12 +24,4 @@ xkeep0 x0 GB0 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97
 xkeep1 x1 GB1 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
 xkeep2 x2 GB2 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
 xkeep3 x3 GB3 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-
-* wiring, estimated
-* bottom plates, Metal5 to substrate: the fixed part's faces the pin, each bit's its switch node
-cwire_b B VSS 6.1f
-cwire_x0 x0 VSS 0.66f
-cwire_x1 x1 VSS 0.93f
-cwire_x2 x2 VSS 1.36f
-cwire_x3 x3 VSS 2.08f
 .ends lo_tcap_hp

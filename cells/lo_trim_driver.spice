@@ -19,14 +19,4 @@ xn3a GB3 TRIM3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xp3a GB3 TRIM3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn3b G3 GB3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp3b G3 GB3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* gate lines, estimated
-cwire_g0 G0 VSS 10f
-cwire_g1 G1 VSS 10f
-cwire_g2 G2 VSS 10f
-cwire_g3 G3 VSS 10f
-cwire_gb0 GB0 VSS 10f
-cwire_gb1 GB1 VSS 10f
-cwire_gb2 GB2 VSS 10f
-cwire_gb3 GB3 VSS 10f
 .ends lo_trim_driver

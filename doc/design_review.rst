@@ -110,3 +110,124 @@ Second review
      - MSB first on four clock edges, then a load pulse updates TRIM; readback returns the
        active TRIM value.
      - Not built yet: the trim register and its bench are pending.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read as a netlist and run on the schematic at crossings outside
+the locked corners. V1 to V4 are fixed in the circuit or the benches. V5 belongs to the
+production chain and is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Swing after trim at 3.0 GHz was 236 mV at fast_hot with 1.08 V and 221 mV at ss MOS
+       with passives bcs (125 C, 1.08 V), under the 250 mV row. The gates saw about half the
+       swing that the input pair needed to switch, and the filters loaded the tanks, so the
+       output followed gm.
+     - serious
+     - Input pair 44 um on 3.05 mA, a degenerated cross pair on its own 0.9 mA that switches
+       fully at full swing, filter input coupling 0.6 pF, output Cc 300 fF, shifter resized
+       for Cin of about 95 fF. On the schematic the swing is at least 275.7 mV at every
+       locked corner and crossing, with 9.32 mW at tt (``doc/crossings.md``).
+     - ``swing`` at every locked corner and at the project's corners ss_bcs, ss_bcs_cold and
+       ff_wcs; ``swing_low_supply`` (fast_hot at 1.08 V). On the extracted array these rows
+       stand in ``signoff/pending`` with their figures (C1).
+   * - V2
+     - The MIM model has no bottom-plate capacitance, which extraction adds, and the locked
+       swing held by 1 mV.
+     - serious
+     - Bottom plates estimated from the kit's extraction rules (7.1 aF/um^2 and 27.5 aF/um)
+       and turned to the less sensitive side: the filter input coupling to the buffer, the LP
+       blocking capacitor to the LO pin. The extraction now carries the drawn plates.
+     - The swing rows on the extracted array.
+   * - V3
+     - rc_trim read the filters' time constants at inner nodes of the kit's capacitor model,
+       which a flat extraction does not have, and missed the wiring.
+     - serious
+     - The bench reads each filter stage's time constant from the frequency of its null on
+       labelled nets (m1 to m4, o1 to o4 of each filter) with the buffers, bias and mixer
+       loads in the bench, and brings in the schematic blocks itself when the netlist holds
+       the array alone.
+     - ``rc_trim`` in both configurations; ``tests/rc_trim.test``. On the drawn array the
+       first stage of filter A gives no clear null (C2), so the row stands in
+       ``signoff/pending``.
+   * - V4
+     - An off trim bit's switch node had no DC level and swung below VSS.
+     - serious
+     - A keeper on every switch node, gated by the bit's complement and returned to VKEEP
+       (VDD/2), so an off node sits at VDD/2 and an on bit's keeper adds no channel to the
+       node. Two earlier placements cost swing (``doc/notes/keepers.md``).
+     - ``device_voltage`` bench; rows ``offnode``, ``off_vgs`` and ``mos_voltage`` with their
+       low-supply rows; planted fault ``tail_fingers`` is in another block. The bench finds
+       off nodes through their keepers, so a node whose keeper is missing or gated from the
+       wrong line is caught by ``off_vgs`` and not by ``offnode``.
+   * - V5
+     - The replica read shares its VSS return with about 7 mA of buffer current, and a
+       reading outside the code table is mapped to a code.
+     - serious
+     - Not fixed yet. It comes with the trim register and the production chain.
+     - ``signoff/pending`` (``replica_read``).
+
+Review of the changed netlists
+------------------------------
+
+The reworked buffer, shifter, filters and keepers were read as netlists by a reviewer with no
+part in them, who ran the project's benches and private decks on the schematic and on a
+partial extraction of the array as it was being drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The drawn filter nodes carry 25 to 36 fF of wiring against the schematic's 3 to 5 fF.
+       On a partial extraction the swing at fast_hot, 3.0 GHz, code 11 was 223 mV, and
+       208.6 mV at 1.08 V. Each fF added to every filter node costs about 0.07 dB.
+     - serious
+     - Not fixed yet. The floorplan needs each filter node at about 10 fF, or the buffers
+       need more swing.
+     - The swing rows on the extracted array, in ``signoff/pending`` with their figures.
+   * - C2
+     - Wiring on the buffer gates (HPP, HPN, LPP, LPN carry 42 to 66 fF, part of it to the
+       trim gate lines) is not trimmed and unequal between P and N. It skews the 45 degree
+       step (phase error 3.27 against 2.00 deg at fast_hot, 1.08 V, 2.5 GHz on a partial
+       extraction) and takes HP below 8 Cin. rc_trim finds no clear null on the drawn array.
+     - serious
+     - Not fixed yet. Route or shield the trim lines away from the gate nodes, hold each gate
+       node near 10 fF matched P to N, and size the shifter for the drawn capacitance.
+     - ``phase_err``, ``phase_sigma`` and ``rc_trim`` on the extracted array, in
+       ``signoff/pending`` where they miss.
+   * - C3
+     - The largest MOS voltage is highest cold at 1.32 V: 1.664 V at fast (code 0) and
+       1.682 V at ff_wcs (code 0), drain to source of an off cross-pair device, while the
+       rows ran only at fast_hot and slow_cold.
+     - minor
+     - The device-voltage rows now run at fast and ff_wcs too. The peak is not lowered yet.
+     - ``mos_voltage`` at fast and ff_wcs, in ``signoff/pending`` while it misses.
+   * - C4
+     - The LSB of lo_tcap_ppf2 is two MIM plates with the switch between them. While bit 0 is
+       on, both its keepers are off and that node has no DC path (0.235 V with a 1 Tohm
+       shunt, 0.365 V with 1000 Tohm at slow_cold, code 3). No figure fails.
+     - minor
+     - Not fixed yet: a weak device gated by G0 from that node to VKEEP.
+     - ``signoff/pending`` (``lsb_node_level``).
+   * - C5
+     - Supply power is 9.32 mW at tt against the architecture's 7.6 mW budget, and 8.76 to
+       10.25 mW over the 20 mismatch samples, from the 61 to 1 tail mirror off one small
+       reference device.
+     - minor
+     - Not fixed yet: a larger reference device. The power row (nominal) is met.
+     - ``power`` at tt.

@@ -69,7 +69,7 @@ test rc-trim-one-drive {one drive alone refuses the uneven stage} -body {
 } -returnCodes error -match glob -result {no null: the response falls only to*}
 test rc-trim-reversed {a filter of the other rotation has no null} -body {
     known rc_null_reversed.raw
-} -returnCodes error -match glob -result {no null: the response falls only to*}
+} -returnCodes error -match glob -result {filter a, stage 1: no null: the response falls only to*}
 test rc-trim-missing-vector {a missing output fails} -body {
     known rc_null_no_o3.raw
 } -returnCodes error -match glob -result {plot * has no vector a_o3}

@@ -57,19 +57,23 @@ The main bench at typical (2.75 GHz, after trim, no mismatch):
 
     signoff sim signoff/pawoctetlo.toml lo --corner tt --at flo=2.75e9 --samples 0
 
-The tests (Tcl measurement and trim, then the whole sign-off):
+The tests (Tcl measurement and trim, the layout from its script, then the whole sign-off):
 
     make check
 
-`make check` runs `tclsh tests/all.tcl` and then `signoff run signoff/pawoctetlo.toml`.
-CI runs the same command through `.ci/run`. The block benches of the design review are make
+`make check` runs `tclsh tests/all.tcl`, draws `build/layout/lo_array.gds` with
+`layout/lo_array.py`, and then runs `signoff run signoff/lo_array.toml` (DRC, LVS and
+extraction of the drawn array, and its rc_trim row) and `signoff run
+signoff/pawoctetlo.toml`, whose benches simulate the extracted array with the schematic
+buffers and bias. CI runs the same command through `.ci/run`. `make layout-png` redraws
+`doc/lo_array_layout.png`. The block benches of the design review are make
 targets (`make shifter-buffers`, `make buffer-ppf-loss`, `make tcap-sweep`,
 `make replica-track`, `make rc-trim`), and `make trim-table` remakes the code table.
 
 ## Tools
 
-The project needs ngspice with the IHP SG13G2 kit under `PDK_ROOT`, tclsh 8.6 with
-tcltest, and `signoff`, the sign-off command of this machine. `signoff` is the project's
+The project needs ngspice with the IHP SG13G2 kit under `PDK_ROOT`, KLayout with the kit's
+PCells, tclsh 8.6 with tcltest, and `signoff`, the sign-off command of this machine. `signoff` is the project's
 sign-off: only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF
 OPEN means that every item that failed stands in `signoff/pending`, which lists each row
 not met yet with its figure and each part not built yet.
@@ -79,8 +83,9 @@ not met yet with its figure and each part not built yet.
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file: `pawoctetlo` (top), `lo_array` and its children, `lo_buffer`, `lo_bias` |
+| `layout/` | the KLayout script that draws `lo_array`, and the script that plots it |
 | `benches/` | ngspice decks, Tcl command benches, the LO source and mixer-load fixtures |
 | `tcl/` | ngspice runs, raw-file reader, zero-crossing measurement, production trim and its code table |
-| `tests/` | tcltest files; `tests/cases/` holds inputs written by `tests/make_cases.tcl` |
-| `signoff/` | the configuration, the specification's rows and the pending list |
-| `doc/` | design review and design notes |
+| `tests/` | tcltest files; `tests/cases/` holds inputs written by `tests/make_cases.tcl`, `tests/faults/` the planted faults |
+| `signoff/` | the two configurations, the specification's rows and the pending list |
+| `doc/` | design review, crossing table, design notes and the layout plot |

@@ -34,8 +34,8 @@ corners in a copy of the configuration. Each row below was made by
     signoff sim CONFIG ARGUMENTS --samples 0 --out DIR
 
 with the configuration's rc_trim bench as committed before the bench that reads the stage
-nulls, on the schematic as it stood just before the keepers' return moved from VCM to
-VDD/2 (the next commit). On a trial netlist that move changed swing by at most 0.5 % and
+nulls, on the schematic of commit d8145ef as it stood just before its keepers' return moved
+from VCM to VDD/2. On a trial netlist that move changed swing by at most 0.5 % and
 phase error by at most 0.12 degree, and CI runs lo, lo_off and third_harmonic at every
 crossing as rows of the project's configuration. lo reads the replica and applies the code from the trim procedure. buffer_ppf_loss
 and shifter_buffers run at the nominal code 7 and 2.75 GHz (shifter_buffers over the band).
