@@ -166,7 +166,7 @@ production chain and is still open.
        (VDD/2), so an off node sits at VDD/2 and an on bit's keeper adds no channel to the
        node. Two earlier placements cost swing (``doc/notes/keepers.md``).
      - ``device_voltage`` bench; rows ``offnode``, ``off_vgs`` and ``mos_voltage`` with their
-       low-supply rows; planted fault ``tail_fingers`` is in another block. The bench finds
+       low-supply rows. The bench finds
        off nodes through their keepers, so a node whose keeper is missing or gated from the
        wrong line is caught by ``off_vgs`` and not by ``offnode``.
    * - V5
