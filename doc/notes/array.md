@@ -223,6 +223,7 @@ with copies of the LP and filter strings, at -40, 27 and 125 C. The largest diff
 - Estimated area, from device sizes: 12400 um^2 of MIM, 1500 um^2 of rppd and 900 um^2
   of MOS. That is about 30000 um^2 (175 x 175 um) with spacing, dummies and routing,
   inside 200 x 200 um. The largest parts are the two LP blocking capacitors (4200 um^2),
-  the four input couplings (1600 um^2) and the VCM decoupling (1330 um^2).
+  the four input couplings (1600 um^2) and the VCM decoupling (1330 um^2). The drawn
+  array came out at 273.8 x 285.9 um (see the layout notes).
 - The trim table depends on Cin and Miller of lo_buffer. Regenerate it with
   `tclsh tcl/make_trim_table.tcl` whenever the buffer changes.

@@ -86,8 +86,9 @@ which is what the filters' 90 degrees amounts to.
 
 ## Bottom plates
 
-The cap_cmim model has no bottom-plate capacitance, so the schematic carries it in each
-cell's estimated wiring. The bottom plate is Metal5 (the MINUS pin, the second terminal in
+The cap_cmim model has no bottom-plate capacitance, so the schematic carried it in each
+cell's estimated wiring while the array was not drawn. The array's cells have since lost
+their estimates, and the extraction carries the drawn plates. lo_buffer keeps its own. The bottom plate is Metal5 (the MINUS pin, the second terminal in
 the netlist), drawn 0.6 um beyond the MIM on every side. Magic's extraction rules for the
 kit give Metal5 to substrate 7.14 aF/um^2 and 27.5 aF/um of perimeter, so a 20 um MIM
 carries 5.5 fF and a 2 um one 0.35 fF. Each capacitor faces its bottom plate as follows.
