@@ -226,6 +226,20 @@ set ascii [read $fd]
 close $fd
 write_bytes broken_ascii_truncated.raw [string range $ascii 0 end-300]
 
+# every node of both filters over the sweep, written under the names the bench reads
+set vectors "ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o3 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4"
+set sweep "ac lin 211 1.35e9 5.55e9
+let ap = v(ap)
+let an = v(an)
+let bp = v(bp)
+let bn = v(bn)
+foreach k 1 2 3 4
+  let a_m\$k = v(am\$k)
+  let a_o\$k = v(ao\$k)
+  let b_m\$k = v(bm\$k)
+  let b_o\$k = v(bo\$k)
+end"
+
 # Known time constants for rc_trim: shifter branches of 139.6 and 150 ps (HP),
 # 24 and 26 ps (LP), filter a of 62.4 / 54 ps, and filter b of 70 ps whose second
 # stage has 45 ps in branches 2 and 4 and 47.25 ps in 1 and 3 (mean 46.125 ps).
@@ -309,56 +323,26 @@ set num_threads=1
 set filetype=binary
 ac lin 1 2.75e9 2.75e9
 write rc_null_shifter.raw v(lop) v(lon) v(hpp) v(hpn) v(lpp) v(lpn)
-ac lin 211 1.35e9 5.55e9
-let ap = v(ap)
-let an = v(an)
-let bp = v(bp)
-let bn = v(bn)
-foreach k 1 2 3 4
-  let a_m\$k = v(am\$k)
-  let a_o\$k = v(ao\$k)
-  let b_m\$k = v(bm\$k)
-  let b_o\$k = v(bo\$k)
-end
-write rc_null_sweep.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o3 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
+$sweep
+write rc_null_sweep.raw $vectors
 write rc_null_no_o3.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
 foreach k 1 2 3 4
   let a_m\$k = v(rm\$k)
   let a_o\$k = v(ro\$k)
 end
-write rc_null_reversed.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o3 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
+write rc_null_reversed.raw $vectors
 alter @vlop\[acmag\] = 0
 alter @vlon\[acmag\] = 0
 alter @ia_p\[acmag\] = 1m
 alter @ia_n\[acmag\] = 1m
-ac lin 211 1.35e9 5.55e9
-let ap = v(ap)
-let an = v(an)
-let bp = v(bp)
-let bn = v(bn)
-foreach k 1 2 3 4
-  let a_m\$k = v(am\$k)
-  let a_o\$k = v(ao\$k)
-  let b_m\$k = v(bm\$k)
-  let b_o\$k = v(bo\$k)
-end
-write rc_null_a.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o3 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
+$sweep
+write rc_null_a.raw $vectors
 alter @ia_p\[acmag\] = 0
 alter @ia_n\[acmag\] = 0
 alter @ib_p\[acmag\] = 1m
 alter @ib_n\[acmag\] = 1m
-ac lin 211 1.35e9 5.55e9
-let ap = v(ap)
-let an = v(an)
-let bp = v(bp)
-let bn = v(bn)
-foreach k 1 2 3 4
-  let a_m\$k = v(am\$k)
-  let a_o\$k = v(ao\$k)
-  let b_m\$k = v(bm\$k)
-  let b_o\$k = v(bo\$k)
-end
-write rc_null_b.raw ap an bp bn a_m1 a_m2 a_m3 a_m4 a_o1 a_o2 a_o3 a_o4 b_m1 b_m2 b_m3 b_m4 b_o1 b_o2 b_o3 b_o4
+$sweep
+write rc_null_b.raw $vectors
 .endc
 .end
 "
