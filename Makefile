@@ -5,7 +5,7 @@ ARRAY_CONFIG := signoff/lo_array.toml
 SIM := signoff sim $(CONFIG)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: check test layout signoff lo lo-untrimmed lo-off rc-trim cases trim-table \
+.PHONY: check test layout layout-png signoff lo lo-untrimmed lo-off rc-trim cases trim-table \
 	shifter-buffers buffer-ppf-loss tcap-sweep replica-track
 
 # The test command of the README: Tcl tests, the layout from source, then the whole sign-off
