@@ -179,9 +179,15 @@ production chain and is still open.
 Review of the changed netlists
 ------------------------------
 
-The reworked buffer, shifter, filters and keepers were read as netlists by a reviewer with no
-part in them, who ran the project's benches and private decks on the schematic and on a
-partial extraction of the array as it was being drawn.
+The reworked buffer, shifter, filters and keepers were read as netlists by a reviewer with
+no part in them, who ran the project's benches and private decks on the schematic and on a
+partial extraction of the array as it was being drawn. The figures below come from those
+runs: ``signoff sim signoff/pawoctetlo.toml device_voltage`` at fast and ff_wcs for C3, and
+private transients of the whole top (the corners' own headers, the extraction of the second
+floorplan as it stood at that time in place of the schematic array, or lumped capacitors
+added to the schematic) for C1, C2 and C4. C5 reads the 20-sample mismatch run of the buffer
+notes (``lo`` at tt, 2.75 GHz, on the schematic). The CI run named in the README gives the
+figures of the committed layout.
 
 .. list-table::
    :header-rows: 1
