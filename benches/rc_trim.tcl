@@ -106,18 +106,40 @@ proc rc_trim::null_frequency {frequencies response} {
     return [expr {$low + $fraction * ($high - $low)}]
 }
 
-# Time constant of a polyphase stage in s, from the rejected sequence at its
-# outputs over that at its inputs. Symmetric loads do not move the null, so
-# the stage's neighbours need not be known. Inputs and outputs are lists of
-# four complex voltages a frequency.
+# Time constant of a polyphase stage in s: where the real part of its
+# rejected-sequence transfer over its passed-sequence transfer changes sign.
+# At w*R*C = 1 that ratio is j*w*c*R/2, where c is the drawn coupling across
+# each resistor, so the drawn array has no true null, only a small imaginary
+# floor (about 0.02 at stage 1). Symmetric loads cancel in the ratio. Inputs
+# and outputs are lists of four complex voltages a frequency.
 proc rc_trim::stage_tau {frequencies inputs outputs} {
     set response {}
-    foreach vin [lmap {a b c d} $inputs {rc_trim::rejected $a $b $c $d}] \
-            vout [lmap {a b c d} $outputs {rc_trim::rejected $a $b $c $d}] {
-        lappend response [rc_trim::divide $vout $vin]
+    foreach {a b c d} $inputs {e f g h} $outputs {
+        set rejected [rc_trim::divide [rc_trim::rejected $e $f $g $h] [rc_trim::rejected $a $b $c $d]]
+        set passed [rc_trim::divide [rc_trim::passed $e $f $g $h] [rc_trim::passed $a $b $c $d]]
+        lappend response [rc_trim::divide $rejected $passed]
     }
-    set pi [expr {acos(-1)}]
-    return [expr {1.0 / (2 * $pi * [rc_trim::null_frequency $frequencies $response])}]
+    for {set i 0} {$i < [llength $response] - 1} {incr i} {
+        lassign [lindex $response $i] ar ai
+        lassign [lindex $response $i+1] br bi
+        if {!($ar > 0 && $br <= 0)} {
+            continue
+        }
+        if {hypot($ar, $ai) > 0.5 || hypot($br, $bi) > 0.5} {
+            error "no null: the rejected sequence passes the stage where its real part\
+                changes sign"
+        }
+        set t [expr {$ar / ($ar - $br)}]
+        set floor [expr {abs($ai + $t * ($bi - $ai))}]
+        if {$floor > 0.05} {
+            error "no null: the rejected sequence is still [format %.3g $floor] of the\
+                passed one at its null"
+        }
+        set low [lindex $frequencies $i]
+        set high [lindex $frequencies $i+1]
+        return [expr {1.0 / (2 * acos(-1) * ($low + $t * ($high - $low)))}]
+    }
+    error "no null inside [lindex $frequencies 0] to [lindex $frequencies end] Hz"
 }
 
 # The same from two drives whose inputs mix the two sequences differently.

@@ -66,10 +66,42 @@ test rc-trim-one-drive {one drive alone refuses the uneven stage} -body {
     set plot [raw::read [case rc_null_sweep.raw]]
     set frequencies [lmap value [rc_trim::vector $plot frequency] {lindex $value 0}]
     rc_trim::stage_tau $frequencies [stage $plot b m] [stage $plot b o]
-} -returnCodes error -match glob -result {no null: the response falls only to*}
+} -returnCodes error -match glob -result {no null*}
 test rc-trim-reversed {a filter of the other rotation has no null} -body {
     known rc_null_reversed.raw
-} -returnCodes error -match glob -result {filter a, stage 1: no null: the response falls only to*}
+} -returnCodes error -match glob -result {filter a, stage 1: no null*}
+# One stage driven from one input pair, with coupling c across each resistor
+# and a load to ground, as drawn: the null's frequency holds, its floor is w*c*R/2
+proc coupled_stage {r c coupling load} {
+    set frequencies {}
+    set inputs {}
+    set outputs {}
+    set pi [expr {acos(-1)}]
+    for {set i 0} {$i <= 80} {incr i} {
+        set f [expr {1.5e9 + $i * 25e6}]
+        set w [expr {2 * $pi * $f}]
+        set across [list [expr {1.0 / $r}] [expr {$w * $coupling}]]
+        set cap [list 0 [expr {$w * $c}]]
+        set total [list [expr {1.0 / $r}] [expr {$w * ($coupling + $c + $load)}]]
+        set drive {{1 0} {0 0} {-1 0} {0 0}}
+        lappend frequencies $f
+        lappend inputs {*}$drive
+        for {set k 0} {$k < 4} {incr k} {
+            set own [rc_trim::multiply $across [lindex $drive $k]]
+            set previous [rc_trim::multiply $cap [lindex $drive [expr {($k + 3) % 4}]]]
+            lappend outputs [rc_trim::divide [list [expr {[lindex $own 0] + [lindex $previous 0]}] \
+                [expr {[lindex $own 1] + [lindex $previous 1]}]] $total]
+        }
+    }
+    return [list $frequencies $inputs $outputs]
+}
+test rc-trim-coupled {coupling across the resistors leaves the null in place} -body {
+    near [expr {[rc_trim::stage_tau {*}[coupled_stage 445 140e-15 3e-15 15e-15]] * 1e12}] \
+        62.3 1e-3
+} -result ok
+test rc-trim-coupled-floor {a floor over 5 % of the passed sequence fails} -body {
+    rc_trim::stage_tau {*}[coupled_stage 445 140e-15 20e-15 15e-15]
+} -returnCodes error -match glob -result {no null: the rejected sequence is still 0.07* of the passed*}
 test rc-trim-missing-vector {a missing output fails} -body {
     known rc_null_no_o3.raw
 } -returnCodes error -match glob -result {plot * has no vector a_o3}

@@ -117,12 +117,23 @@ low-pass phase includes the blocking capacitor, as the 45 degree step does.
 A filter stage's tau comes from its null. Branch k of a stage takes its resistor from input
 k and its capacitor from input k-1, so the sequence v1 + j v2 - v3 - j v4 of its four outputs
 vanishes at w R C = 1, whatever the outputs drive as long as the four loads are equal. The
-bench sweeps 1.35 to 5.55 GHz in 20 MHz steps. For stage 1 it forms that sequence at the
-outputs (m1 to m4) over the drive AP - AN. The second input pair of stage 1 is VCM, which the
-sequence cancels. The null is the closest approach of that ratio to zero, interpolated
-within a step, and tau = 1/(2 pi f_null). It must lie inside the sweep and at least 20 times
-below the ratio's median, so a filter of the other rotation or two exchanged branches give
-no figure.
+bench sweeps 1.35 to 5.55 GHz in 20 MHz steps. Stage 1 is driven from one input pair (n1,
+n3) while the other is VCM, so its input carries the rejected and the passed sequence
+equally. Its time constant is read from the ratio of the rejected to the passed sequence at
+its outputs (m1 to m4), in which the drive and the common loads cancel. The null is where
+the real part of that ratio turns from positive to negative, interpolated within a step, and
+tau = 1/(2 pi f_null). There the ratio must be small (under 0.5 at both ends of the step, so
+a pole is not taken for a null) and its imaginary part at most 0.05, so a filter of the
+other rotation or two exchanged branches give no figure.
+
+The drawn array has no true null. A coupling c from each branch's own input to its output
+lies across the resistor, and the ratio at w R C = 1 is then j w c R / 2 instead of zero.
+With the 2.6 fF that the rotated tiles put across 445 ohm this is about 0.02, close to what
+the extraction gives (0.017). The real part still crosses zero at 1/(R sqrt(C^2 - c^2)), a
+shift of (c/C)^2/2, about 0.02 %. The bench's first form looked for the closest approach of
+the rejected sequence to zero and asked for a dip 20 times below the sweep's median, which
+the drawn floor (0.082 of the median) refused. The tests hold a stage with 3 fF across each
+resistor, read to 0.1 %, and one with 20 fF, whose floor of 0.07 is refused.
 
 Stage 2 needs a second drive. Its input (m1 to m4) carries little of the rejected sequence,
 so branches that differ two by two (1 and 3 against 2 and 4) leak enough of the passed
@@ -140,8 +151,7 @@ wiring, junctions) loads the filter but does not move its null, so it is not par
 Each stage gives the mean of its four branches. Stage 1 cannot be driven a second way,
 because its second input pair is VCM, so a two-by-two difference in stage 1 shows at half
 its size, and an uneven stage 2 moves stage 1's null slightly (0.2 % for the 5 % case of the
-tests). The schematic's nulls are 0.02 of the median deep, because the switches' R_on and the
-distributed rppd make the branch admittances complex.
+tests).
 
 The bench probes these nets of the array, which the layout labels with the flattened
 schematic name:
@@ -192,6 +202,9 @@ with copies of the LP and filter strings, at -40, 27 and 125 C. The largest diff
 - rc_trim took each filter capacitor's current at the kit capacitor's internal node
   (xfixed.1), which a flat extraction does not have, and would have missed the drawn
   coupling across a branch. It now reads each stage's null at labelled nets.
+- On the drawn array, rc_trim gave no figure: the coupling across each stage-1 resistor left
+  a floor under the null (0.082 of the sweep's median), which the 20-fold dip test refused.
+  Stage 1 is now read from the sign change of the rejected over the passed sequence.
 
 - Transmission gates at a mid-rail common mode (0.6 V) gave R_on*C_off of 6.7 ps at tt and
   15 ps at ss. Holding R_on*C_bit to 4 % of tau then left an off residue larger than the
