@@ -43,8 +43,10 @@ rc-trim:
 cases:
 	tclsh tests/make_cases.tcl
 
-trim-table:
-	tclsh tcl/make_trim_table.tcl
+# the code table is measured on the drawn array
+trim-table: layout
+	signoff extract $(ARRAY_CONFIG) --out build/trim_table/extract_log --to build/trim_table/extract
+	tclsh tcl/make_trim_table.tcl build/trim_table/extract/lo_array.spice
 
 # Block benches of the design review
 shifter-buffers:
