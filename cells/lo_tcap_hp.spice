@@ -1,6 +1,7 @@
 * lo_tcap_hp: high-pass series capacitor, 4-bit trim, switched on the LO pin side
 .subckt lo_tcap_hp A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
-xfixed A B cap_cmim w=21.31u l=21.31u
+* fixed part re-centred on the drawn array: its gate node carries about 19 fF
+xfixed A B cap_cmim w=20.45u l=20.45u
 
 * binary bits
 * Switches sit on the pin side, which is held near VDD/4, so they see full gate

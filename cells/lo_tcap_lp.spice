@@ -1,6 +1,7 @@
 * lo_tcap_lp: low-pass shunt capacitor, 4-bit trim, switched to VSS
 .subckt lo_tcap_lp A G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
-xfixed A VSS cap_cmim w=10.18u l=10.18u
+* fixed part re-centred on the drawn array: its gate node carries about 18 fF
+xfixed A VSS cap_cmim w=9.13u l=9.13u
 
 * binary bits
 * Steps are 8.6 fF, 2 % of the section with Cin, scaled up because the

@@ -1,6 +1,7 @@
 * lo_tcap_ppf1: first polyphase stage capacitor, 4-bit trim
 .subckt lo_tcap_ppf1 A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
-xfixed A B cap_cmim w=8.79u l=8.79u
+* fixed part re-centred on the drawn coupling across each branch (+2.7 %)
+xfixed A B cap_cmim w=8.65u l=8.65u
 
 * binary bits, switched on the stage output side
 xcap0 A x0 cap_cmim w=1.30u l=1.30u

@@ -1,6 +1,7 @@
 * lo_tcap_ppf2: second polyphase stage capacitor, 4-bit trim
 .subckt lo_tcap_ppf2 A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
-xfixed A B cap_cmim w=6.67u l=6.67u
+* fixed part re-centred on the drawn coupling across each branch (+4 %)
+xfixed A B cap_cmim w=6.51u l=6.51u
 
 * binary bits, switched on the stage output side
 * The 1.6 fF step is below the smallest cap_cmim, so the LSB is the smallest

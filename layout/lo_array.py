@@ -235,6 +235,7 @@ class Cap:
             box("TopMetal1", left, my - 0.1, right, upper, plus_net)
         if self.bar and not DRY[0]:
             self.bar["spans"].append((left, right, upper, plus_net))
+        self.placed = {"mx": mx, "my": my, "left": left, "right": right, "upper": upper}
 
         # bottom plate straight down to its pin, or along a short jog that clears the landing
         jog = pin_y + 0.75
@@ -511,10 +512,12 @@ def pack(intervals, fixed=None, lonely=()):
     return tracks, max(tracks.values()) + 1 if tracks else 0
 
 
-def route(bands, x0, y0, pseudo=None, avoid=None, reserved=(), no_riser=(), fixed=None, floor=None, draw=True, lonely=()):
+def route(bands, x0, y0, pseudo=None, avoid=None, reserved=(), no_riser=(), fixed=None, floor=None, draw=True, lonely=(),
+          skip=()):
     """Places and wires bands. pseudo[i] lists (net, x) points that only stretch a track of
     channel i; avoid[i] lists (x, net) that the caps of band i keep clear of; reserved holds
-    x of wires that others draw up through every band; fixed[i] pins nets to tracks."""
+    x of wires that others draw up through every band; fixed[i] pins nets to tracks. Pins of
+    the nets in skip stay out of the channels and are wired by the caller."""
     pseudo = pseudo or {}
     avoid = avoid or {}
     fixed = fixed or {}
@@ -527,8 +530,9 @@ def route(bands, x0, y0, pseudo=None, avoid=None, reserved=(), no_riser=(), fixe
         cap_pins.append(draw_row(caps, x0, 0.0, extra) if caps else [])
     DRY[0] = False
 
-    channel_pins = [device_pins[i] + cap_pins[i] + [(n, x, 0.0, "pseudo") for n, x in pseudo.get(i, [])]
-                    for i in range(len(bands))]
+    channel_pins = [[p for p in device_pins[i] + cap_pins[i] if p[0] not in skip]
+                    + [(n, x, 0.0, "pseudo") for n, x in pseudo.get(i, [])] for i in range(len(bands))]
+    skipped = [p[1] for i in range(len(bands)) for p in device_pins[i] + cap_pins[i] if p[0] in skip]
     for i, pins in enumerate(channel_pins):
         xs = sorted(pins, key=lambda p: p[1])
         for a, b in zip(xs, xs[1:]):
@@ -553,6 +557,7 @@ def route(bands, x0, y0, pseudo=None, avoid=None, reserved=(), no_riser=(), fixe
         blocked = [p[1] for i in used for p in channel_pins[i] if p[0] != net]
         blocked += [p[1] for i in range(lo, hi + 1) for p in cap_pins[i] if p[0] != net]
         blocked += [a[0] for i in range(lo, hi + 1) for a in avoid.get(i, []) if a[1] != net]
+        blocked += skipped
         own = [p[1] for i in used for p in channel_pins[i] if p[0] == net]
         candidates = sorted((snap(x0 + 0.5 + k * 0.05) for k in range(int((width - x0) / 0.05))),
                             key=lambda c: abs(c - start))
@@ -598,7 +603,9 @@ def route(bands, x0, y0, pseudo=None, avoid=None, reserved=(), no_riser=(), fixe
             cap_top if caps else 0))
     top_y = max(y, cap_top)
     result = {"track_y": track_y, "row_y": row_y, "cap_y": cap_y, "channel_pins": channel_pins,
-              "net_channels": net_channels, "top": top_y, "width": width, "risers": risers}
+              "net_channels": net_channels, "top": top_y, "width": width, "risers": risers,
+              "skipped": [(p[0], p[1], p[2] + (cap_y[i] if p[3] == "cap" else row_y[i]))
+                          for i in range(len(bands)) for p in device_pins[i] + cap_pins[i] if p[0] in skip]}
     if not draw:
         return result
 
@@ -953,47 +960,123 @@ def draw_block(tile, path, first_turn=1):
     return {"cell": cell, "half": half, "frames": frames, "record": record, "ports": ports}
 
 
-# Shifter, trim drivers, divider and replica: bands from the bottom up
-
-def shifter_bands():
-    bands = []
-
-    # trim drivers, divider and pin bias, under the decoupling and blocking caps
-    row = [Tap()]
-    for bit in range(4):
-        row += [macro(d) for d in devices(r"xdriver/x[np]%d[ab]" % bit)]
-        row.append(Tap())
-    row += [macro(d) for d in devices(r"xvcm_\d")]
-    row += [macro(d) for d in devices(r"xshifter/xbias_lo[pn]")]
-    bands.append((row, [macro(d) for d in devices(r"xdecouple_v.*") + devices(r"xshifter/xblock_[pn]")]))
-
-    # low-pass bias resistors
-    bands.append(([macro(d) for d in devices(r"xshifter/xbias_lp[pn]")], None))
-
-    # shifter trim, caps over their switches, with the shifter's resistor units between dummies
-    for pair, units in ((("xshifter/xhp_p", "xshifter/xhp_n"), r"xshifter/xrhp_.*"),
-                        (("xshifter/xlp_p", "xshifter/xlp_n"), r"xshifter/xrlp_.*")):
-        mos_row, cap_row = [], []
-        for path in pair:
-            caps, switches = tcap_parts(path)
-            mos_row += switches + [Gap(1.0)]
-            cap_row += caps + [Gap(1.0 + sum(m.w for m in switches) - sum(m.w for m in caps))]
-        mos_row += [dummy_unit()] + [Resistor(d) for d in devices(units)] + [dummy_unit()]
-        bands.append((mos_row, cap_row))
-    return bands
-
-
-# Floorplan: the shifter bands at the bottom, the two filter blocks above them side by
-# side, filter B the mirror image of filter A
+# Shifter, trim drivers, divider and decoupling in three bands below the filter blocks. The
+# p half of the shifter starts at the left edge, and the n half is its mirror image about
+# the axis between the blocks. The trim drivers, the divider and the decoupling caps sit
+# in the middle.
 
 X0 = 1.0
 tile = draw_tile("xppf_a", 1)
 block = draw_block(tile, "xppf_a")
 half = block["half"]
 out_reach = half + RING_WIDTH + 2.2 + 1.5 + max(d["params"]["w"] for d in devices(r"xppf_a/xcouple_.*")) + 0.6
+AXIS = snap(X0 + 2 * (half + RING_WIDTH) + 3.0)
+GATES = {"p": ("HPP", "LPP"), "n": ("HPN", "LPN")}
+COLUMN = 4.5         # gap between the low-pass units and the blocking cap
 
-bands = shifter_bands()
-plan = route(bands, X0, 1.0, draw=False)
+
+def unit(name, left, right):
+    """A resistor of the netlist with the given nets on its left and right heads."""
+    d = DEVICES[name]
+    if sorted(d["nets"][:2]) != sorted([left, right]):
+        fail("%s does not join %s and %s" % (name, left, right))
+    return Resistor(dict(d, nets=[right, left] + d["nets"][2:]))
+
+
+def mirrored(parts):
+    """The parts in the opposite order, each resistor's heads swapped."""
+    out = []
+    for m in reversed(parts):
+        if isinstance(m, Resistor):
+            d = m.device
+            m = Resistor(dict(d, nets=[d["nets"][1], d["nets"][0]] + d["nets"][2:]))
+        out.append(m)
+    return out
+
+
+def shifter_half(side):
+    """The three bands of one half in the order of the p half, from the outer edge inwards."""
+    hp_gate, lp_gate = GATES[side]
+    lo_net = DEVICES["xshifter/xbias_lo" + side]["nets"][0]
+    mid = DEVICES["xshifter/xrhp_%s1" % side]["nets"][1]
+
+    # high pass, with the return units under the fixed cap so that their gate-side heads
+    # rise straight into its plate
+    caps, row = tcap_parts("xshifter/xhp_" + side)
+    fixed, bits = caps[0], caps[1:]
+    switches, keepers = row[:6], row[6:]
+    units = [dummy_unit(), unit("xshifter/xrhp_%s2" % side, "VB", mid), unit("xshifter/xrhp_%s1" % side, mid, hp_gate),
+             unit("xshifter/xrhp_%s3" % side, hp_gate, "VB"), dummy_unit()]
+    fixed.w += sum(m.w for m in units)
+    fixed.landing = False
+    high = (keepers[::-1] + switches + units,
+            [Gap(sum(m.w for m in keepers) - sum(m.w for m in bits))] + bits[::-1] + [fixed])
+
+    # low pass, blocking cap and pin bias
+    caps, row = tcap_parts("xshifter/xlp_" + side)
+    lp_fixed, lp_bits = caps[0], caps[1:]
+    lp_switches, lp_keepers = row[:6], row[6:]
+    lp_fixed.landing = False
+    blocking = Cap(DEVICES["xshifter/xblock_" + side])
+    blocking.landing = False
+    bias = unit("xshifter/xbias_lo" + side, lo_net, "VCM")
+    low = (lp_keepers[::-1] + lp_switches + [bias, Gap(blocking.w - bias.w)],
+           [Gap(sum(m.w for m in lp_keepers) - sum(m.w for m in lp_bits))] + lp_bits[::-1] + [lp_fixed, blocking])
+
+    # gate bias
+    gate_bias = ([unit("xshifter/xbias_lp" + side, lp_gate, "VB")], [])
+    parts = {"high": fixed, "low": lp_fixed, "blocking": blocking}
+    return [high, low, gate_bias], parts
+
+
+def centred(parts, width):
+    extra = width - sum(m.w for m in parts)
+    if extra < 0:
+        fail("middle of the shifter is %.1f um too narrow" % -extra)
+    return [Gap(extra / 2)] + parts + [Gap(extra / 2)]
+
+
+def shifter_bands():
+    p_bands, p_parts = shifter_half("p")
+    n_bands, n_parts = shifter_half("n")
+    drivers = [Tap()]
+    for bit in range(4):
+        drivers += [macro(d) for d in devices(r"xdriver/x[np]%d[ab]" % bit)]
+        drivers.append(Tap())
+    middle = [(drivers, [macro(d) for d in devices(r"xdecouple_vb")]),
+              ([macro(d) for d in devices(r"xvcm_\d")], [macro(d) for d in devices(r"xdecouple_vcm")]),
+              ([], [])]
+    bands = []
+    for (p_row, p_caps), (n_row, n_caps), (m_row, m_caps) in zip(p_bands, n_bands, middle):
+        width = 2 * (AXIS - X0) - 2 * sum(m.w for m in p_row)
+        row = p_row + centred(m_row, width) + mirrored(n_row)
+        caps = p_caps + centred(m_caps, 2 * (AXIS - X0) - 2 * sum(m.w for m in p_caps)) + mirrored(n_caps) if p_caps else None
+        bands.append((row, caps))
+    return bands, {"p": p_parts, "n": n_parts}
+
+
+def column_x(bands):
+    """Left edge of the p half's low-pass units, and its mirror for the n half."""
+    x = X0
+    for m in bands[1][1]:
+        if isinstance(m, Cap) and m.device["name"] == "xshifter/xblock_p":
+            width = Resistor(DEVICES["xshifter/xrlp_p1"]).w
+            xc = snap(x - COLUMN - width)
+            return {"p": xc, "n": snap(2 * AXIS - xc - width)}
+        x += m.w
+    fail("no blocking cap in the low-pass band")
+
+
+bands, shifter_parts = shifter_bands()
+SKIP = [net for pair in GATES.values() for net in pair]
+LO_PINS = [DEVICES["xshifter/xbias_lo" + side]["nets"][0] for side in GATES]
+columns = column_x(bands)
+# risers keep off the low-pass units and the gate bias leads (0.63 um in from the edge)
+reserved = [snap(x + k * 0.4) for x in columns.values() for k in range(-2, 12)]
+reserved += [snap(x + k * 0.4) for x in (X0 + 0.63, 2 * AXIS - X0 - 0.63) for k in range(-2, 3)]
+plan = route(bands, X0, 1.0, reserved=reserved, skip=SKIP, draw=False, lonely=LO_PINS)
+
+# the filter blocks side by side above the shifter, filter B the mirror image of filter A
 centre_y = snap(plan["top"] + 1.5 + out_reach)
 centres = {"xppf_a": (snap(X0 + half + RING_WIDTH), centre_y)}
 centres["xppf_b"] = (snap(centres["xppf_a"][0] + 2 * (half + RING_WIDTH) + 6.0), centre_y)
@@ -1025,20 +1108,98 @@ feed = feeds(plan)
 for attempt in range(10):
     pseudo = {feed_channel: [(net, x) for (path, net), x in feed.items()]}
     avoid = {feed_channel: [(x, net) for (path, net), x in feed.items()]}
-    plan = route(bands, X0, 1.0, pseudo, avoid, draw=False)
+    plan = route(bands, X0, 1.0, pseudo, avoid, reserved=reserved, skip=SKIP, draw=False, lonely=LO_PINS)
     again = feeds(plan)
     if again == feed:
         break
     feed = again
 else:
     fail("feeds do not settle")
-shifter = route(bands, X0, 1.0, pseudo, avoid)
+shifter = route(bands, X0, 1.0, pseudo, avoid, reserved=reserved, skip=SKIP, lonely=LO_PINS)
 for (path, net), x in feed.items():
     ty = shifter["track_y"][feed_channel][net]
     ring_y = centres[path][1] - half - RING[net]
     stack(x, ty, "Metal2", "Metal4", net)
     vwire("Metal4", x, ty, ring_y, net)
     stack(x, ring_y, "Metal3", "Metal4", net)
+
+
+# The shifter's gate nodes are drawn in TopMetal1 only, as plates, bars and short leads to
+# the heads that rise into them. None of them runs in a channel beside the trim lines.
+
+def tm1(x1, y1, x2, y2, net):
+    box("TopMetal1", x1, y1, x2, y2, net)
+
+
+def bar_of(cap):
+    spans = cap.bar["spans"]
+    return min(s[0] for s in spans), max(s[1] for s in spans), spans[0][2]
+
+
+def reach(x, plate_left, plate_right, y1, y2, net):
+    """TopMetal1 from a pad at x over to a plate that spans plate_left to plate_right."""
+    if x + 0.82 < plate_left + 0.5:
+        tm1(x, y1, plate_left + 1.0, y2, net)
+    elif x - 0.82 > plate_right - 0.5:
+        tm1(plate_right - 1.0, y1, x, y2, net)
+
+
+heads = {}
+for net, x, y in shifter["skipped"]:
+    heads.setdefault(net, []).append((x, y))
+gate_labels = []
+outer = {"p": X0, "n": 2 * AXIS - X0}
+for side, parts in shifter_parts.items():
+    hp_gate, lp_gate = GATES[side]
+
+    # high-pass return units into the fixed plate
+    placed = parts["high"].placed
+    xs = [x for x, y in heads[hp_gate]]
+    hy = heads[hp_gate][0][1]
+    for x in xs:
+        stack(x, hy, "Metal3", "TopMetal1", hp_gate)
+    tm1(min(xs) - 0.82, hy - 0.82, max(xs) + 0.82, placed["my"] + 1.64, hp_gate)
+    reach(min(xs) if side == "p" else max(xs), placed["left"], placed["right"], placed["my"], placed["my"] + 1.64, hp_gate)
+
+    # high-pass lead to the edge along the bar
+    left, right, upper = bar_of(parts["high"])
+    if side == "p":
+        tm1(outer[side], upper - 1.64, left + 1.0, upper, hp_gate)
+    else:
+        tm1(right - 1.0, upper - 1.64, outer[side], upper, hp_gate)
+    gate_labels.append((hp_gate, outer[side] + (0.5 if side == "p" else -0.5), upper - 0.82))
+
+    # gate bias head down the edge to the low-pass bar, with the port
+    left, right, upper = bar_of(parts["low"])
+    (x, y), = heads[lp_gate]
+    stack(x, y, "Metal3", "TopMetal1", lp_gate)
+    tm1(x - 0.82, upper - 1.64, x + 0.82, y + 0.82, lp_gate)
+    reach(x, left, right, upper - 1.64, upper, lp_gate)
+    gate_labels.append((lp_gate, x, upper - 0.82))
+
+    # low-pass units stacked above the low-pass caps, beside the blocking cap
+    names = ["xshifter/xrlp_%s%d" % (side, k) for k in (1, 2, 3)]
+    lb_net = [n for n in DEVICES[names[0]]["nets"][:2] if n != lp_gate][0]
+    channel_top = max(shifter["track_y"][1].values())
+    y0 = snap(max(upper, channel_top) + 1.0)
+    xc = columns[side]
+    near, far = (lp_gate, lb_net) if side == "p" else (lb_net, lp_gate)
+    pins = []
+    for k, name in enumerate(names):
+        pins += unit(name, near, far).draw(xc, y0 + k * 3.8)
+    for net in (lp_gate, lb_net):
+        own = sorted((p[1], p[2]) for p in pins if p[0] == net)
+        vwire("Metal3", own[0][0], min(p[1] for p in own), max(p[1] for p in own), net)
+    gx, gy = min((p[1], p[2]) for p in pins if p[0] == lp_gate)[0], min(p[2] for p in pins)
+    bx, by = [(p[1], p[2]) for p in pins if p[0] == lb_net][0][0], max(p[2] for p in pins)
+    stack(gx, gy, "Metal3", "TopMetal1", lp_gate)
+    tm1(gx - 0.82, upper - 1.64, gx + 0.82, gy + 0.82, lp_gate)
+    reach(gx, left, right, upper - 1.64, upper, lp_gate)
+    stack(bx, by, "Metal3", "TopMetal1", lb_net)
+    placed = parts["blocking"].placed
+    tm1(bx - 0.82, by - 0.82, bx + 0.82, by + 0.82, lb_net)
+    reach(bx, placed["left"], placed["right"], by - 0.82, by + 0.82, lb_net)
+    gate_labels.append((lb_net, bx, by))
 
 
 # the blocks and their nets
@@ -1129,8 +1290,17 @@ def tile_track(path, branch, role):
     fail("no track for " + role)
 
 
-labelled = []
+# gate leads out to the array's edge
+edge = top.dbbox()
+for position, (net, x, y) in enumerate(gate_labels):
+    if net in PORTS:
+        end = edge.left if x < AXIS else edge.right
+        tm1(min(x, end), y - 0.82, max(x, end), y + 0.82, net)
+        gate_labels[position] = (net, end + (0.5 if x < AXIS else -0.5), y)
+labelled = [label(net, 126, x, y) for net, x, y in gate_labels]
 for net in PORTS + PROBED:
+    if net in [g[0] for g in gate_labels]:
+        continue
     if net in shifter["net_channels"]:
         channel = min(shifter["net_channels"][net])
         x = [p[1] for p in shifter["channel_pins"][channel] if p[0] == net][0]

@@ -14,8 +14,22 @@ neighbours. The nodes of each stage meet in a ring at the tile edges. Filter B i
 image of filter A. In a tile, each bit's capacitor stands over its own switch and keepers,
 and each fixed capacitor over its stage's resistor units. The trim gate lines, GB lines,
 VCM, VKEEP and VSS run as rings round each block. One replica unit sits in each tile, and
-the chain runs round the block corners from filter A to filter B. The shifter, the trim
-drivers, the divider and the large capacitors are drawn in bands below the blocks.
+the chain runs round the block corners from filter A to filter B.
+
+The shifter is drawn below the blocks in two halves. The p half starts at the array's left
+edge, and the n half is its mirror image about the axis between the two filter blocks,
+built from the same parts in reverse order with each resistor's heads swapped. Each half has
+three bands. In the high-pass band the bit capacitors stand over their keepers at the outer
+side, and the fixed capacitor over the switches and the return units, whose gate-side heads
+rise straight into its plate. In the low-pass band the low-pass bits and fixed capacitor sit
+at the outer side, the blocking capacitor inside them over the LO pin's bias resistor, and
+the three low-pass units in a short column beside it. The top band holds the gate-bias
+resistor. The gate nodes (HPP, HPN, LPP, LPN) and LBP/LBN are drawn in TopMetal1 only
+(plates, plate bars and short leads to the resistor heads), so none of them enters a channel
+or runs along a trim line, and each is labelled at the array's left or right edge. The trim
+drivers with the VB decoupling capacitor and the divider with the VCM decoupling capacitor
+sit in the middle on the axis. LOP and LON share the channels, each with a free track on
+either side.
 
 ## Figures
 
@@ -32,6 +46,21 @@ private .ac bench `ppf_phase.sp` (ideal drive of AP/AN/BP/BN through 200 ohm, 30
 | wiring on OUT0 to OUT7 | 9.0 to 13.6 fF | 7.3 fF each | |
 | adjacent-phase error on the .ac bench | 4.5 deg | 0.13 deg | 0.23 deg |
 | loss against the schematic with its estimates | | 1.7 dB | 0.9 dB |
+
+The mirrored shifter (the current script) changed only the shifter's wiring. Extracted with
+`signoff extract` and counted with the same script, in fF:
+
+| net | channel-routed shifter | mirrored halves |
+|---|---|---|
+| HPP / HPN | 59.0 / 42.2 | 19.5 / 19.4 |
+| LPP / LPN | 66.9 / 53.2 | 17.8 / 17.7 |
+| LBP / LBN | 37.9 / 50.4 | 14.6 / 14.6 |
+| LOP / LON | 98.8 / 126.0 | 63.6 / 62.9 |
+| trim lines (G, GB, VKEEP) on one gate node | 8 to 17 | 0.8 or less |
+
+The array is 273.8 x 271.1 um. After the capacitors were re-centred on this wiring (see the
+array note), `signoff sim signoff/lo_array.toml rc_trim` (build/lead/m_tt, m_slow, m_fast)
+reads the p and n sides within 0.7 % of each other.
 
 DRC (the kit's KLayout deck), LVS and extraction pass on the current floorplan in
 `signoff run signoff/lo_array.toml`. The third column is a copy of the script that moves
@@ -65,14 +94,21 @@ the node targets, so the committed script is the second floorplan.
   gave 2.1 degrees. It moved towards the block centre.
 - A TopMetal1 bar joining a tile's common plates crossed the output capacitor. The script's
   short check caught it, and the output capacitor now sits outside the joined group.
+- The channel-routed shifter put 42 to 67 fF, unequal between p and n, on the buffer gate
+  nodes, with 8 to 17 fF of it from trim lines, and skewed the 45 degree step by about
+  2 degrees (design review C2). The shifter is now two mirrored halves with its signal
+  nodes in TopMetal1.
+- In the first mirrored cut, LOP and LON lay next to different trim tracks in the shared
+  channels (67.1 against 64.5 fF). Each now has a free track on either side.
+- A loop variable named `index` hid the script's table of layers and stopped it with a
+  TypeError. It was renamed.
 
 ## Open
 
-- The array is over the 200 x 200 um budget. The switch and keeper macros are sparse (a
+- The array (273.8 x 271.1 um) is over the 200 x 200 um budget. The switch and keeper macros are sparse (a
   keeper takes 3.4 um of row) and every channel carries eleven bus tracks.
-- The filter nodes carry 25 to 36 fF of wiring where the swing margin holds about 10 fF, and
-  the buffer gate nodes carry unequal wiring next to the trim lines. Both cost the extracted
-  rows in `signoff/pending` (design review cases C1 and C2).
+- The filter nodes carry 25 to 36 fF of wiring where the swing margin holds about 10 fF,
+  which costs the extracted swing row in `signoff/pending` (design review case C1).
 - Rotating the tiles turns the rppd units of branches 2 and 4 by 90 degrees against those of
   branches 1 and 3. The kit's models have no orientation term, so the effect is not
   simulated. A 2 x 2 block with mirrored tiles (R0, MY, MX, R180) would keep one
