@@ -5,12 +5,17 @@ and the output coupling capacitors. Every resistor is a copy of one rppd unit (w
 l = 1.5 um, 228.8 ohm at tt and 27 C, ends about 15 % of it), and each time constant is set
 by capacitor area.
 
+The capacitors are centred on the drawn array: each fixed part was made smaller by the
+wiring that the extraction adds to its section (about 19 fF on each shifter gate node, and
+the coupling across each filter branch). The values below come from the plate areas at
+about 1.5 fF/um^2.
+
 | section | resistor | capacitor at code 7 (tt) | tau_nom |
 |---|---|---|---|
-| shifter HP | 1 unit beside 2 in series (152 ohm) to VB | lo_tcap_hp, 806 fF series, plus Cin at the gate | 139.6 ps |
-| shifter LP | 3 units in parallel (76 ohm), behind a 3.2 pF blocking capacitor | lo_tcap_lp, 240 fF shunt, plus Cin | 24.0 ps |
-| PPF stage 1 | 2 units in series | lo_tcap_ppf1, 136 fF | 62.4 ps |
-| PPF stage 2 | 3 units in series | lo_tcap_ppf2, 79 fF | 54.0 ps |
+| shifter HP | 1 unit beside 2 in series (152 ohm) to VB | lo_tcap_hp, about 752 fF series, plus Cin at the gate | 139.6 ps |
+| shifter LP | 3 units in parallel (76 ohm), behind a 3.2 pF blocking capacitor | lo_tcap_lp, about 210 fF shunt, plus Cin | 24.0 ps |
+| PPF stage 1 | 2 units in series | lo_tcap_ppf1, about 132 fF | 62.4 ps |
+| PPF stage 2 | 3 units in series | lo_tcap_ppf2, about 76 fF | 54.0 ps |
 | replica | 8 units in series, RREP to VSS | | |
 
 ## Bias points
@@ -196,6 +201,24 @@ the kit's TC2 (0.4 ppm/K^2) gives only +0.4 % at 125 C.
 `benches/replica_track.sp` compares the replica with the HP return resistor in place and
 with copies of the LP and filter strings, at -40, 27 and 125 C. The largest difference is
 0.19 % (tt), 0.20 % (slow) and 0.17 % (fast).
+
+## On the drawn array
+
+With the shifter drawn as mirrored halves, the extraction read at code 7 and tt (private
+runs under build/lead) 147.5 / 148.5 ps for the high pass, 25.8 / 25.9 ps for the low pass,
+64.1 ps for stage 1 and 56.1 ps for stage 2, all above nominal because the drawn wiring adds
+to each section. The fixed parts were cut by those margins (lo_tcap_hp 21.31 to 20.45 um,
+lo_tcap_lp 10.18 to 9.13 um, lo_tcap_ppf1 8.79 to 8.65 um, lo_tcap_ppf2 6.67 to 6.51 um
+square), and `make trim-table` then measured the code table on the extraction (the centres
+moved by -1.4 to +1.2 %). `signoff sim signoff/lo_array.toml rc_trim` on commit 25a14e5:
+
+| corner | code | tau_err_pct | HP | LP | A1 / B1 | A2 / B2 |
+|---|---|---|---|---|---|---|
+| tt | 7 | 0.35 | 139.1 | 23.94 | 62.36 | 53.95 |
+| slow | 3 | 1.69 | 142.0 | 23.85 | 62.48 | 54.00 |
+| fast | 12 | 2.56 | 138.7 | 24.62 | 62.68 | 54.61 |
+
+The bench prints the worst of the p and n sides. The two sides agree within 0.7 %.
 
 ## Design failures met
 
