@@ -13,17 +13,23 @@ xtail TAIL NBIAS VSS VSS sg13_lv_nmos w=244u l=0.26u ng=122 as=42.1p ad=41.5p ps
 xneut_p INP OUTP cap_cmim w=3.54u l=3.54u
 xneut_n INN OUTN cap_cmim w=3.54u l=3.54u
 
-* cross-coupled pair, degenerated, a tail for each side
+* cross-coupled pair, degenerated, one tail for both sides
 * The 4 um devices keep their sources high enough for the tails at ss, 125 C
-* and 1.08 V. The resistor between the sources holds the small-signal -G to
-* 40 % of the tank's loss at fast, so the buffer never oscillates alone. At
-* full swing the pair switches completely, so its 0.9 mA adds to the output
-* whatever its gm.
+* and 1.08 V. The two degeneration halves hold the small-signal -G to 45 % of
+* the tank's loss at fast, so the buffer never oscillates alone. At full swing
+* the pair switches completely, so its 0.9 mA adds to the output whatever its gm.
 xcross_p OUTN OUTP XTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=7.4u pd=3.7u
 xcross_n OUTP OUTN XTN VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=7.4u pd=3.7u
-xdegen XTP XTN VSS rppd w=1u l=2u b=0
-xtailx_p XTP NBIASX VSS VSS sg13_lv_nmos w=36u l=0.26u ng=18 as=7.2p ad=6.2p ps=21u pd=18u
-xtailx_n XTN NBIASX VSS VSS sg13_lv_nmos w=36u l=0.26u ng=18 as=7.2p ad=6.2p ps=21u pd=18u
+xdegen_p XTP XTC VSS rppd w=1u l=0.5u b=0
+xdegen_n XTN XTC VSS rppd w=1u l=0.5u b=0
+
+* The off device's source sits at XTC, so its drain-source voltage is the top of
+* the swing less XTC. With 0.5 pF on XTC the node holds its mean instead of
+* dipping with the low output, which keeps that voltage under the 1.65 V rating
+* cold at 1.32 V. The capacitor sees common mode only and leaves -G alone.
+xctail XTC VSS cap_cmim w=18.3u l=18.3u
+xtailx_p XTC NBIASX VSS VSS sg13_lv_nmos w=36u l=0.26u ng=18 as=7.2p ad=6.2p ps=21u pd=18u
+xtailx_n XTC NBIASX VSS VSS sg13_lv_nmos w=36u l=0.26u ng=18 as=7.2p ad=6.2p ps=21u pd=18u
 
 * shunt-peaking inductors, series R for Q = 8 at 2.75 GHz
 lpeak_p VDD LP 10.1n
@@ -50,6 +56,7 @@ ltrap_n TN OUTN 3n
 cwire_tail TAIL VSS 3f
 cwire_xtp XTP VSS 2f
 cwire_xtn XTN VSS 2f
+cwire_xtc XTC VSS 3f
 cwire_outp OUTP VSS 6.7f
 cwire_outn OUTN VSS 6.7f
 cwire_trapp TRAPP VSS 2f
