@@ -95,7 +95,7 @@ signoff/pawoctetlo.toml`, whose benches simulate the extracted array with the sc
 buffers and bias. CI runs the same command through `.ci/run`. `make layout-png` redraws
 `doc/lo_array_layout.png`. The block benches of the design review are make
 targets (`make shifter-buffers`, `make buffer-ppf-loss`, `make tcap-sweep`,
-`make replica-track`, `make rc-trim`), and `make trim-table` remakes the code table.
+`make replica-track`, `make rc-trim`), and `make trim-table` remakes the code table on the extracted array.
 
 ## Tools
 
