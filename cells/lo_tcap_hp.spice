@@ -1,6 +1,6 @@
 * lo_tcap_hp: high-pass series capacitor, 4-bit trim, switched on the LO pin side
 .subckt lo_tcap_hp A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
-* fixed part re-centred on the drawn array: its gate node carries about 19 fF
+* fixed part re-centred on the extraction (-54 fF): gate-node wiring and the drawn coupling
 xfixed A B cap_cmim w=20.45u l=20.45u
 
 * binary bits

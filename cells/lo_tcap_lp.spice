@@ -1,6 +1,6 @@
 * lo_tcap_lp: low-pass shunt capacitor, 4-bit trim, switched to VSS
 .subckt lo_tcap_lp A G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
-* fixed part re-centred on the drawn array: its gate node carries about 18 fF
+* fixed part re-centred on the extraction (-31 fF): gate-node wiring and the drawn coupling
 xfixed A VSS cap_cmim w=9.13u l=9.13u
 
 * binary bits

@@ -225,10 +225,10 @@ figures of the committed layout.
        1.682 V at ff_wcs (code 0), drain to source of an off cross-pair device, while the
        rows ran only at fast_hot and slow_cold.
      - minor
-     - The device-voltage rows now run at fast and ff_wcs too. The cross pair's
-       degeneration is split into two halves to one tail node held by 0.5 pF, so the off
-       source sits at the node's mean: 1.625 V at ff_wcs and 1.619 V at fast, 2.5 GHz
-       (``doc/notes/buffer.md``).
+     - The device-voltage rows now run at fast and ff_wcs too. Each cross-pair source has
+       its own 0.7 um rppd to one tail node held by 0.5 pF, on 0.8 mA, so the off source
+       sits at the node's mean: 1.605 V at ff_wcs and 1.599 V at fast, 2.5 GHz
+       (``doc/notes/buffer.md``, case D1).
      - ``mos_voltage`` at fast_hot, slow_cold, fast and ff_wcs.
    * - C4
      - The LSB of lo_tcap_ppf2 is two MIM plates with the switch between them. While bit 0 is
@@ -244,3 +244,75 @@ figures of the committed layout.
      - minor
      - Not fixed yet: a larger reference device. The power row (nominal) is met.
      - ``power`` at tt.
+
+Review of the held tail node and the re-centred capacitors
+----------------------------------------------------------
+
+The cross pair's held tail node (design review C3) and the re-centred fixed capacitors of
+the four trimmed sections were read as netlists by a reviewer with no part in them. The
+reviewer ran ``signoff sim`` of ``lo`` at fast_hot, 1.08 V, 2.5 GHz and of
+``device_voltage`` at fast and ff_wcs with a variant buffer, and private decks on the
+extracted array: an .ac of the buffer admittance for -G, LO-on transients at slow and fast,
+common-mode kicks at XTC, and the shifter's step on the schematic and the extraction
+(build/review7). A supply-ramp start-up, the third harmonic, lo_off and mismatch of the new
+resistors were not run by the reviewer. The first cut had halves of 0.5 um on 0.9 mA and a
+60 fF trap; the fix column gives the committed buffer, whose figures come from the variant
+runs of ``doc/notes/buffer.md`` (build/lead/vE).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - -G of the cross pair at fast, code 12, was 52.3 % of the tank's loss by .ac (48.0 %
+       before the change), over the architecture's 50 %. The ring-down method behind the
+       45 % in the notes reads low, because its one-finger reference still carries 12 %.
+     - serious
+     - 0.7 um halves and 16 tail fingers a side: 46.2 % by the same deck, with the off
+       device at 1.605 V. The notes now give the .ac figure.
+     - ``lo_off`` (at its floor); the .ac deck is not one of the project's benches.
+   * - D2
+     - Longer halves alone trade -G against the off device's voltage: 0.7 um on 0.9 mA
+       read 48.0 % and 1.6496 V at ff_wcs.
+     - serious
+     - The smaller tail (0.8 mA) lowers both, at about 11 mV of swing at ss_bcs, 3.0 GHz.
+     - ``mos_voltage``; ``swing`` stays in ``signoff/pending``.
+   * - D3
+     - At slow (ss, 125 C, 1.08 V) the cross tails sit at 0.150 V against a V_Dsat of
+       0.211 V at the operating point and pass 0.327 mA each; the comment claimed headroom.
+       The buffer amplitude and the mixer swing did not move with the change.
+     - minor
+     - The comment says so now. No figure moves.
+     - ``swing`` at slow.
+   * - D4
+     - No common-mode failure at XTC: Re(Y_cm) stays at or above 3.2 mS from 1 MHz to 20 GHz,
+       and kicks decay within 3 ns. No latch by analysis (loop gain about 0.05 at DC).
+     - none
+     -
+     -
+   * - D5
+     - The third harmonic rose to 0.98 % at fast_hot with 1.08 V and the phase error at
+       fast_hot, 2.5 GHz reached 3.013 degrees in CI (f8d55a8).
+     - serious
+     - The trap capacitor went from 60 to 63 fF: 0.785 % and 2.80 degrees.
+     - ``h3``, ``h3_low_supply``, ``phase_err``.
+   * - D6
+     - The re-centring cut the HP section by 54 fF (5.9 %) and LP by 31 fF (9.7 %), more than
+       the gate-node wiring that the comments named; the rest is the drawn coupling of each
+       section. Every MIM still meets the kit's rules, and the code table spans 1.1444 to
+       0.8697, about 2.5 codes beyond the wcs corner and 3.5 beyond bcs.
+     - minor
+     - The comments name the extraction as the reason.
+     - ``rc_trim`` in both configurations.
+   * - D7
+     - The schematic array is now off-centre, because the drawn wiring is not in it: the
+       45 degree step reads 44.52 degrees on the schematic and 45.01 on the extraction at
+       tt. Every committed row simulates the extraction.
+     - minor
+     - Not fixed: a figure taken on the schematic array must say so.
+     - ``signoff/pawoctetlo.toml`` (layout key of lo_array).
