@@ -33,48 +33,50 @@ crossings of MOS against passives, and rows marked "fast and hot at 1.08 V" are 
 low-supply crossing.
 
 Every row that misses stands in `signoff/pending` with its cause. In short, the drawn
-filter nodes carry 25 to 36 fF of wiring against the 10 fF that the swing margin holds, and
-the buffer gate nodes carry untrimmed, unequal wiring beside the trim lines, which skews the
-shifter. On the schematic with its estimates the swing is at least 275.7 mV at every corner
-and crossing (`doc/crossings.md`).
+filter nodes carry 25 to 36 fF of wiring against the 10 fF that the swing margin holds, so
+the swing misses at 3.0 GHz at every corner but ff_wcs, and at ss_bcs across the band. On the schematic with its
+estimates, before the array was drawn and the cross pair's tail cut to 0.8 mA, the swing was
+at least 275.7 mV at every corner and crossing (`doc/crossings.md` names that run).
+The shifter is drawn as two mirrored halves, and every trimmed capacitor is centred on the
+extraction, which the code table is measured on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: eight phases in order, adjacent-phase error after trim, 2.75 GHz | at most 3 | 1.6226 | deg | tt flo=2750000000.0 | 1.6226 | 1.6226 | met on the schematic |
-| Main function at every corner: adjacent-phase error after trim, 2.75 GHz | at most 3 | 2.7542 | deg | fast_hot flo=2750000000.0 | 1.4658 | 2.7542 | met on the schematic |
-| Adjacent-phase error after trim, 2.5 / 2.75 / 3.0 GHz | at most 3 | 3.4 | deg | ff_wcs flo=3000000000.0 | 1.4658 | 3.4 | missed on the schematic |
-| Amplitude imbalance across the eight outputs after trim | at most 1.5 | 0.42944 | dB | fast flo=3000000000.0 | 0.045072 | 0.42944 | met on the schematic |
-| Output swing per pair into the mixer load, 400 mV peak differential in | at least 250 | 203.62 | mV pk diff | ss_bcs flo=3000000000.0 | 203.62 | 356.83 | missed on the schematic |
-| Mismatch spread of adjacent-phase error after trim (mean over samples of the rms over the eight pairs) | at most 1 | 1.4164 | deg | tt flo=2750000000.0, mean of 20 samples | 1.4164 | 1.4164 | missed on the schematic |
-| Trimmed RC time constant against nominal, capacitor typical | at most 3 |  | % |  |  |  | not measured |
-| Buffer ring-down with the LO off (pk-pk differential, last 5 ns of 50 ns) | at most 1 | 4.8075e-08 | mV pk-pk | fast_hot | 3.7069e-08 | 4.8075e-08 | met on the schematic |
-| Supply power at 1.2 V, 2.75 GHz | at most 10 | 9.3233 | mW | tt flo=2750000000.0 | 9.3233 | 9.3233 | met on the schematic |
+| Main function at typical: eight phases in order, adjacent-phase error after trim, 2.75 GHz | at most 3 | 0.20906 | deg | tt flo=2750000000.0 | 0.20906 | 0.20906 | met on the schematic |
+| Main function at every corner: adjacent-phase error after trim, 2.75 GHz | at most 3 | 1.5637 | deg | fast_hot flo=2750000000.0 | 0.20906 | 1.5637 | met on the schematic |
+| Adjacent-phase error after trim, 2.5 / 2.75 / 3.0 GHz | at most 3 | 2.8007 | deg | fast_hot flo=2500000000.0 | 0.20906 | 2.8007 | met on the schematic |
+| Amplitude imbalance across the eight outputs after trim | at most 1.5 | 0.63111 | dB | slow flo=2500000000.0 | 0.12255 | 0.63111 | met on the schematic |
+| Output swing per pair into the mixer load, 400 mV peak differential in | at least 250 | 202.84 | mV pk diff | ss_bcs flo=3000000000.0 | 202.84 | 357.16 | missed on the schematic |
+| Mismatch spread of adjacent-phase error after trim (mean over samples of the rms over the eight pairs) | at most 1 | 0.31007 | deg | tt flo=2750000000.0, mean of 20 samples | 0.31007 | 0.31007 | met on the schematic |
+| Trimmed RC time constant against nominal, capacitor typical | at most 3 | 2.634 | % | fast | 0.497 | 2.634 | met on the schematic |
+| Buffer ring-down with the LO off (pk-pk differential, last 5 ns of 50 ns) | at most 1 | 4.3221e-08 | mV pk-pk | fast_hot | 3.4224e-08 | 4.3221e-08 | met on the schematic |
+| Supply power at 1.2 V, 2.75 GHz | at most 10 | 9.0565 | mW | tt flo=2750000000.0 | 9.0565 | 9.0565 | met on the schematic |
 | Real-number model against transistors, per adjacent pair, 2.75 GHz | at most 0.5 |  | deg |  |  |  | not measured |
 | Self-checking bench of the trim register around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Trim register through the stock OpenROAD flow: worst setup slack at slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Trim register through the stock OpenROAD flow: worst hold slack at slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Trim register through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Adjacent-phase error after trim at typical (stretch) | at most 1.5 | 2.6106 | deg | tt flo=3000000000.0 | 1.6226 | 2.6106 | missed on the schematic (stretch) |
-| Amplitude imbalance before trim (nominal code), reported | no limit | 0.2223 | dB | tt flo=2500000000.0 | 0.08362 | 0.88812 | measured on the schematic (stretch) |
-| Residual RC time-constant error after trim at the capacitor corners, reported | no limit |  | % |  |  |  | not measured (stretch) |
-| Output swing per pair into the mixer load, fast and hot at 1.08 V | at least 250 | 205.17 | mV pk diff | fast_hot flo=3000000000.0 vdd=1.08 | 205.17 | 235.41 | missed on the schematic |
-| Adjacent-phase error after trim, fast and hot at 1.08 V | at most 3 | 3.2308 | deg | fast_hot flo=2500000000.0 vdd=1.08 | 2.1019 | 3.2308 | missed on the schematic |
-| Amplitude imbalance after trim, fast and hot at 1.08 V | at most 1.5 | 0.28747 | dB | fast_hot flo=2500000000.0 vdd=1.08 | 0.15842 | 0.28747 | met on the schematic |
-| Buffer ring-down with the LO off, fast and hot at 1.08 V | at most 1 | 4.7516e-08 | mV pk-pk | fast_hot vdd=1.08 | 4.7516e-08 | 4.7516e-08 | met on the schematic |
-| Third harmonic at the filter inputs against the fundamental, 2.5 / 2.75 / 3.0 GHz | at most 1 | 0.73703 | % | ss_bcs_cold | 0.32354 | 0.73703 | met on the schematic |
-| Third harmonic at the filter inputs, fast and hot at 1.08 V | at most 1 | 0.75504 | % | fast_hot vdd=1.08 | 0.75504 | 0.75504 | met on the schematic |
-| Lowest voltage of any off trim-bit switch node over the LO cycle, after trim and at codes 0 and 15 | at least 0 | 0.33518 | V | slow_cold flo=2500000000.0 | 0.33518 | 0.47467 | met on the schematic |
-| Lowest voltage of any off trim-bit switch node, fast and hot at 1.08 V | at least 0 | 0.36011 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.36011 | 0.36944 | met on the schematic |
-| Largest gate-source voltage of an off trim switch, its lower terminal as source | at most 0.1 | 0.0054735 | V | fast_hot flo=2500000000.0 | 0.0040734 | 0.0054735 | met on the schematic |
-| Largest gate-source voltage of an off trim switch, fast and hot at 1.08 V | at most 0.1 | 0.0055956 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.0047069 | 0.0055956 | met on the schematic |
-| Largest voltage between gate, drain and source of any thin-oxide MOS | at most 1.65 | 1.6665 | V | ff_wcs flo=2500000000.0 | 1.3594 | 1.6665 | missed on the schematic |
-| Largest voltage between gate, drain and source of any thin-oxide MOS, fast and hot at 1.08 V | at most 1.65 | 1.4131 | V | fast_hot flo=2500000000.0 vdd=1.08 | 1.3437 | 1.4131 | met on the schematic |
-| Largest gate-to-bulk voltage of any thin-oxide MOS, reported | no limit | 1.864 | V | fast_hot flo=2500000000.0 | 1.4931 | 1.864 | measured on the schematic (stretch) |
-| Smallest gate-source voltage of an on trim switch over the LO cycle, reported | no limit | 0.56165 | V | fast_hot flo=2500000000.0 | 0.56165 | 0.66361 | measured on the schematic (stretch) |
-| Trimmed RC time constant of the drawn array against nominal, capacitor typical | at most 3 |  | % |  |  |  | not measured |
+| Adjacent-phase error after trim at typical (stretch) | at most 1.5 | 1.2741 | deg | tt flo=2500000000.0 | 0.20906 | 1.2741 | met on the schematic (stretch) |
+| Amplitude imbalance before trim (nominal code), reported | no limit | 0.40567 | dB | tt flo=2500000000.0 | 0.091713 | 1.0836 | measured on the schematic (stretch) |
+| Residual RC time-constant error after trim at the capacitor corners, reported | no limit | 12.877 | % | slow_cold | 9.336 | 12.877 | measured on the schematic (stretch) |
+| Output swing per pair into the mixer load, fast and hot at 1.08 V | at least 250 | 206.07 | mV pk diff | fast_hot flo=3000000000.0 vdd=1.08 | 206.07 | 235.98 | missed on the schematic |
+| Adjacent-phase error after trim, fast and hot at 1.08 V | at most 3 | 2.6409 | deg | fast_hot flo=2500000000.0 vdd=1.08 | 0.4888 | 2.6409 | met on the schematic |
+| Amplitude imbalance after trim, fast and hot at 1.08 V | at most 1.5 | 0.41705 | dB | fast_hot flo=2500000000.0 vdd=1.08 | 0.21712 | 0.41705 | met on the schematic |
+| Buffer ring-down with the LO off, fast and hot at 1.08 V | at most 1 | 4.3903e-08 | mV pk-pk | fast_hot vdd=1.08 | 4.3903e-08 | 4.3903e-08 | met on the schematic |
+| Third harmonic at the filter inputs against the fundamental, 2.5 / 2.75 / 3.0 GHz | at most 1 | 0.74969 | % | fast_hot | 0.30793 | 0.74969 | met on the schematic |
+| Third harmonic at the filter inputs, fast and hot at 1.08 V | at most 1 | 0.78461 | % | fast_hot vdd=1.08 | 0.78461 | 0.78461 | met on the schematic |
+| Lowest voltage of any off trim-bit switch node over the LO cycle, after trim and at codes 0 and 15 | at least 0 | 0.3313 | V | slow_cold flo=2500000000.0 | 0.3313 | 0.47068 | met on the schematic |
+| Lowest voltage of any off trim-bit switch node, fast and hot at 1.08 V | at least 0 | 0.35567 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.35567 | 0.3664 | met on the schematic |
+| Largest gate-source voltage of an off trim switch, its lower terminal as source | at most 0.1 | 0.0010006 | V | slow_cold flo=2500000000.0 | 0.00052873 | 0.0010006 | met on the schematic |
+| Largest gate-source voltage of an off trim switch, fast and hot at 1.08 V | at most 0.1 | 0.00077263 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.00074425 | 0.00077263 | met on the schematic |
+| Largest voltage between gate, drain and source of any thin-oxide MOS | at most 1.65 | 1.6052 | V | ff_wcs flo=2500000000.0 | 1.3341 | 1.6052 | met on the schematic |
+| Largest voltage between gate, drain and source of any thin-oxide MOS, fast and hot at 1.08 V | at most 1.65 | 1.3865 | V | fast_hot flo=2500000000.0 vdd=1.08 | 1.3107 | 1.3865 | met on the schematic |
+| Largest gate-to-bulk voltage of any thin-oxide MOS, reported | no limit | 1.8926 | V | fast_hot flo=2500000000.0 | 1.502 | 1.8926 | measured on the schematic (stretch) |
+| Smallest gate-source voltage of an on trim switch over the LO cycle, reported | no limit | 0.56642 | V | fast_hot flo=2500000000.0 | 0.56642 | 0.66991 | measured on the schematic (stretch) |
+| Trimmed RC time constant of the drawn array against nominal, capacitor typical | at most 3 | 2.634 | % | fast | 0.497 | 2.634 | met |
 
-Run: `.ci/run` in a clean clone of commit f0990df with an empty HOME, 840 s on 8 cores.
+Run: `.ci/run` in a clean clone of commit d463581 with an empty HOME, 1259 s on 8 cores.
 DRC, LVS and extraction of lo_array passed in the same run, and both planted faults were
 caught.
 

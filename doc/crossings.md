@@ -4,6 +4,11 @@ The locked corners move the MOS, the supply, the temperature and the passives to
 The crossings below separate them, and each block's shortest bench was run once at each of
 them on the schematic (transistors, estimated wiring and bottom plates), outside CI.
 
+The table is of the schematic as it stood at that run. Since then the array has been drawn
+and the cross pair's tail cut from 0.9 to 0.8 mA (doc/notes/buffer.md). Every crossing
+stays a row of the project's configuration, and the CI run named in the README gives its
+figure on the extracted array.
+
 The swing is smallest where the resistors and the MIM are both at bcs, which trims to code
 11. The filters then load the tanks hardest, the MIM puts the tanks' resonance at the top
 of the band, and the swing is lowest at the band edges. Elsewhere the buffers'
