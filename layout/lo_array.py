@@ -532,7 +532,8 @@ def route(bands, x0, y0, pseudo=None, avoid=None, reserved=(), no_riser=(), fixe
 
     channel_pins = [[p for p in device_pins[i] + cap_pins[i] if p[0] not in skip]
                     + [(n, x, 0.0, "pseudo") for n, x in pseudo.get(i, [])] for i in range(len(bands))]
-    skipped = [p[1] for i in range(len(bands)) for p in device_pins[i] + cap_pins[i] if p[0] in skip]
+    skipped = [(i, p) for i in range(len(bands)) for p in device_pins[i] + cap_pins[i] if p[0] in skip]
+    skipped_x = [p[1] for i, p in skipped]
     for i, pins in enumerate(channel_pins):
         xs = sorted(pins, key=lambda p: p[1])
         for a, b in zip(xs, xs[1:]):
@@ -557,7 +558,7 @@ def route(bands, x0, y0, pseudo=None, avoid=None, reserved=(), no_riser=(), fixe
         blocked = [p[1] for i in used for p in channel_pins[i] if p[0] != net]
         blocked += [p[1] for i in range(lo, hi + 1) for p in cap_pins[i] if p[0] != net]
         blocked += [a[0] for i in range(lo, hi + 1) for a in avoid.get(i, []) if a[1] != net]
-        blocked += skipped
+        blocked += skipped_x
         own = [p[1] for i in used for p in channel_pins[i] if p[0] == net]
         candidates = sorted((snap(x0 + 0.5 + k * 0.05) for k in range(int((width - x0) / 0.05))),
                             key=lambda c: abs(c - start))
@@ -604,8 +605,7 @@ def route(bands, x0, y0, pseudo=None, avoid=None, reserved=(), no_riser=(), fixe
     top_y = max(y, cap_top)
     result = {"track_y": track_y, "row_y": row_y, "cap_y": cap_y, "channel_pins": channel_pins,
               "net_channels": net_channels, "top": top_y, "width": width, "risers": risers,
-              "skipped": [(p[0], p[1], p[2] + (cap_y[i] if p[3] == "cap" else row_y[i]))
-                          for i in range(len(bands)) for p in device_pins[i] + cap_pins[i] if p[0] in skip]}
+              "skipped": [(p[0], p[1], p[2] + (cap_y[i] if p[3] == "cap" else row_y[i])) for i, p in skipped]}
     if not draw:
         return result
 
