@@ -134,10 +134,10 @@ other rotation or two exchanged branches give no figure.
 The drawn array has no true null. A coupling c from each branch's own input to its output
 lies across the resistor, and the ratio at w R C = 1 is then j w c R / 2 instead of zero.
 With the 2.6 fF that the rotated tiles put across 445 ohm this is about 0.02, close to what
-the extraction gives (0.017). The real part still crosses zero at 1/(R sqrt(C^2 - c^2)), a
+the extraction gives (0.017, a probe of the rc_trim run at tt in build/s7 on commit 14ebd81). The real part still crosses zero at 1/(R sqrt(C^2 - c^2)), a
 shift of (c/C)^2/2, about 0.02 %. The bench's first form looked for the closest approach of
 the rejected sequence to zero and asked for a dip 20 times below the sweep's median, which
-the drawn floor (0.082 of the median) refused. The tests hold a stage with 3 fF across each
+the drawn floor (0.082 of the median, same run) refused. The tests hold a stage with 3 fF across each
 resistor, read to 0.1 %, and one with 20 fF, whose floor of 0.07 is refused.
 
 Stage 2 needs a second drive. Its input (m1 to m4) carries little of the rejected sequence,

@@ -40,7 +40,8 @@ the LO off, at fast, with the cross pair's tails at full size and at one finger 
 deck the committed design before this change read 45 %.
 That reference still carries about 12 % of -G with one finger, so the method reads low. The
 review's .ac deck (the cross pair's conductance over the rest of the buffer's at resonance)
-reads 48.0 % for the degenerated pair of this section on the drawn array.
+reads 48.0 % for the degenerated pair of this section on the drawn array (build/review7,
+ac_fast_old_x12).
 
 The filter input coupling went from 1 pF down to 0.6 pF. The filter's input is the
 heaviest load on the tank, and a smaller coupling capacitor shows less of it to the tank.

@@ -48,7 +48,8 @@ private .ac bench `ppf_phase.sp` (ideal drive of AP/AN/BP/BN through 200 ohm, 30
 | loss against the schematic with its estimates | | 1.7 dB | 0.9 dB |
 
 The mirrored shifter (the current script) changed only the shifter's wiring. Extracted with
-`signoff extract` and counted with the same script, in fF:
+`signoff extract` (build/shifter/ext4 for the mirrored halves, build/s7/ext for the channel
+routed shifter) and counted with the same script, in fF:
 
 | net | channel-routed shifter | mirrored halves |
 |---|---|---|
@@ -102,6 +103,10 @@ the node targets, so the committed script is the second floorplan.
   channels (67.1 against 64.5 fF). Each now has a free track on either side.
 - A loop variable named `index` hid the script's table of layers and stopped it with a
   TypeError. It was renamed.
+- A weak keeper from the ppf2 LSB's mid node to B, gated by G0 (design review C4), was tried
+  in a private copy of the cells. The tile packer found no order of the stage-2 caps that
+  left room for the extra pins ("no order of the tile's caps leaves room"), so the device is
+  not in the design and C4 stays in `signoff/pending`.
 
 ## Open
 
