@@ -67,57 +67,15 @@ proc rc_trim::subtract {a b} {
     return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
 }
 
-# Frequency of a null: the closest approach of the complex response to zero,
-# interpolated along each step of the sweep. The null must lie inside the sweep
-# and be at least 20 times below the response's median.
-proc rc_trim::null_frequency {frequencies response} {
-    set count [llength $frequencies]
-    if {$count < 3 || [llength $response] != $count} {
+# Time constant in s from a stage's rejected-sequence transfer over its
+# passed-sequence transfer, a frequency at a time: where the ratio's real part
+# changes sign. At w*R*C = 1 the ratio is j*w*c*R/2, where c is the drawn
+# coupling across each resistor, so the drawn array has no true null, only a
+# small imaginary floor (about 0.02 at stage 1). Symmetric loads cancel in the
+# ratio.
+proc rc_trim::sequence_null {frequencies response} {
+    if {[llength $frequencies] < 3 || [llength $response] != [llength $frequencies]} {
         error "null search needs three or more points, one response a frequency"
-    }
-    set best ""
-    for {set i 0} {$i < $count - 1} {incr i} {
-        lassign [lindex $response $i] ar ai
-        lassign [lindex $response $i+1] br bi
-        set dr [expr {$br - $ar}]
-        set di [expr {$bi - $ai}]
-        set span [expr {$dr * $dr + $di * $di}]
-        set t [expr {$span > 0 ? -($ar * $dr + $ai * $di) / $span : 0.0}]
-        set t [expr {min(1.0, max(0.0, $t))}]
-        set distance [expr {hypot($ar + $t * $dr, $ai + $t * $di)}]
-        if {$best eq "" || $distance < $best} {
-            set best $distance
-            set index $i
-            set fraction $t
-        }
-    }
-    set magnitudes [lsort -real [lmap value $response {expr {hypot(
-        [lindex $value 0], [lindex $value 1])}}]]
-    set median [lindex $magnitudes [expr {$count / 2}]]
-    if {($index == 0 && $fraction == 0.0) || ($index == $count - 2 && $fraction == 1.0)} {
-        error "no null inside [lindex $frequencies 0] to [lindex $frequencies end] Hz"
-    }
-    if {!($best < $median / 20.0)} {
-        error "no null: the response falls only to [format %.3g [expr {$best / $median}]]\
-            of its median"
-    }
-    set low [lindex $frequencies $index]
-    set high [lindex $frequencies $index+1]
-    return [expr {$low + $fraction * ($high - $low)}]
-}
-
-# Time constant of a polyphase stage in s: where the real part of its
-# rejected-sequence transfer over its passed-sequence transfer changes sign.
-# At w*R*C = 1 that ratio is j*w*c*R/2, where c is the drawn coupling across
-# each resistor, so the drawn array has no true null, only a small imaginary
-# floor (about 0.02 at stage 1). Symmetric loads cancel in the ratio. Inputs
-# and outputs are lists of four complex voltages a frequency.
-proc rc_trim::stage_tau {frequencies inputs outputs} {
-    set response {}
-    foreach {a b c d} $inputs {e f g h} $outputs {
-        set rejected [rc_trim::divide [rc_trim::rejected $e $f $g $h] [rc_trim::rejected $a $b $c $d]]
-        set passed [rc_trim::divide [rc_trim::passed $e $f $g $h] [rc_trim::passed $a $b $c $d]]
-        lappend response [rc_trim::divide $rejected $passed]
     }
     for {set i 0} {$i < [llength $response] - 1} {incr i} {
         lassign [lindex $response $i] ar ai
@@ -142,28 +100,46 @@ proc rc_trim::stage_tau {frequencies inputs outputs} {
     error "no null inside [lindex $frequencies 0] to [lindex $frequencies end] Hz"
 }
 
+# Time constant of a polyphase stage from one drive. Inputs and outputs are
+# lists of four complex voltages a frequency.
+proc rc_trim::stage_tau {frequencies inputs outputs} {
+    set response {}
+    foreach {a b c d} $inputs {e f g h} $outputs {
+        set rejected [rc_trim::divide [rc_trim::rejected $e $f $g $h] [rc_trim::rejected $a $b $c $d]]
+        set passed [rc_trim::divide [rc_trim::passed $e $f $g $h] [rc_trim::passed $a $b $c $d]]
+        lappend response [rc_trim::divide $rejected $passed]
+    }
+    return [rc_trim::sequence_null $frequencies $response]
+}
+
 # The same from two drives whose inputs mix the two sequences differently.
-# Branches that differ two by two (1 and 3 against 2 and 4) leak the passed
-# sequence into the rejected one. The two drives give that leak apart, and the
-# null of what is left, the rejected sequence's own transfer, is the stage's
-# mean time constant.
+# Branches that differ two by two (1 and 3 against 2 and 4) leak each sequence
+# into the other. The two drives give the leaks apart, and the ratio of the two
+# sequences' own transfers is read as above, at the stage's mean time constant.
 proc rc_trim::stage_tau_two {frequencies inputs outputs other_inputs other_outputs} {
     set response {}
     foreach {a b c d} $inputs {e f g h} $outputs {i j k l} $other_inputs {m n o p} $other_outputs {
         set rejected_in [rc_trim::rejected $a $b $c $d]
         set passed_in [rc_trim::passed $a $b $c $d]
         set rejected_out [rc_trim::rejected $e $f $g $h]
+        set passed_out [rc_trim::passed $e $f $g $h]
         set other_rejected_in [rc_trim::rejected $i $j $k $l]
         set other_passed_in [rc_trim::passed $i $j $k $l]
         set other_rejected_out [rc_trim::rejected $m $n $o $p]
-        set numerator [rc_trim::subtract [rc_trim::multiply $rejected_out $other_passed_in] \
-            [rc_trim::multiply $other_rejected_out $passed_in]]
+        set other_passed_out [rc_trim::passed $m $n $o $p]
+
+        # out = own * in + leak * other sequence's in, for both drives
         set determinant [rc_trim::subtract [rc_trim::multiply $rejected_in $other_passed_in] \
             [rc_trim::multiply $other_rejected_in $passed_in]]
-        lappend response [rc_trim::divide $numerator $determinant]
+        set rejected [rc_trim::divide [rc_trim::subtract \
+            [rc_trim::multiply $rejected_out $other_passed_in] \
+            [rc_trim::multiply $other_rejected_out $passed_in]] $determinant]
+        set passed [rc_trim::divide [rc_trim::subtract \
+            [rc_trim::multiply $other_passed_out $rejected_in] \
+            [rc_trim::multiply $passed_out $other_rejected_in]] $determinant]
+        lappend response [rc_trim::divide $rejected $passed]
     }
-    set pi [expr {acos(-1)}]
-    return [expr {1.0 / (2 * $pi * [rc_trim::null_frequency $frequencies $response])}]
+    return [rc_trim::sequence_null $frequencies $response]
 }
 
 # Time constant of a shifter branch in s from its phase at the gate against the

@@ -78,11 +78,28 @@ proc trim::ratio {volts amps} {
     return [expr {double($volts) / ($amps * $replica_nominal_ohm)}]
 }
 
+# Ratios that the table can trim: half a step beyond each end centre
+proc trim::range {} {
+    set table [trim::table]
+    set top [dict get $table 0]
+    set bottom [dict get $table 15]
+    set high [expr {$top + ($top - [dict get $table 1]) / 2.0}]
+    set low [expr {$bottom - ([dict get $table 14] - $bottom) / 2.0}]
+    return [list $low $high]
+}
+
 # Nearest centre. A tie within rounding keeps the lower code, because the
-# search runs upward and only a clearly smaller distance moves it.
+# search runs upward and only a clearly smaller distance moves it. A ratio
+# outside the table is an open or shorted RREP or a wrong part, never an end
+# code, so it fails.
 proc trim::code_for_ratio {ratio} {
     set table [trim::table]
     trim::positive $ratio "resistance ratio"
+    lassign [trim::range] low high
+    if {$ratio < $low || $ratio > $high} {
+        error [format "resistance ratio %.4g is outside the code table's range %.4f to %.4f" \
+            $ratio $low $high]
+    }
     set best ""
     dict for {code centre} $table {
         set distance [expr {abs($ratio - $centre)}]
@@ -95,7 +112,11 @@ proc trim::code_for_ratio {ratio} {
 }
 
 proc trim::code_for_reading {volts amps} {
-    return [trim::code_for_ratio [trim::ratio $volts $amps]]
+    set ratio [trim::ratio $volts $amps]
+    if {[catch {trim::code_for_ratio $ratio} result]} {
+        error "replica reading $volts V at $amps A: $result"
+    }
+    return $result
 }
 
 proc trim::bits {code} {

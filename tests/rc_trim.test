@@ -72,7 +72,7 @@ test rc-trim-reversed {a filter of the other rotation has no null} -body {
 } -returnCodes error -match glob -result {filter a, stage 1: no null*}
 # One stage driven from one input pair, with coupling c across each resistor
 # and a load to ground, as drawn: the null's frequency holds, its floor is w*c*R/2
-proc coupled_stage {r c coupling load} {
+proc coupled_stage {r c coupling load {drive {{1 0} {0 0} {-1 0} {0 0}}}} {
     set frequencies {}
     set inputs {}
     set outputs {}
@@ -83,7 +83,6 @@ proc coupled_stage {r c coupling load} {
         set across [list [expr {1.0 / $r}] [expr {$w * $coupling}]]
         set cap [list 0 [expr {$w * $c}]]
         set total [list [expr {1.0 / $r}] [expr {$w * ($coupling + $c + $load)}]]
-        set drive {{1 0} {0 0} {-1 0} {0 0}}
         lappend frequencies $f
         lappend inputs {*}$drive
         for {set k 0} {$k < 4} {incr k} {
@@ -120,30 +119,44 @@ test rc-trim-plot-frequency {a shifter plot at another frequency fails} -body {
         [injected]
 } -returnCodes error -match glob -result {shifter plot is at * Hz, not 2.75e9}
 
-# Null search on a synthetic response (f - 2.6 GHz)(1 + 0.5j)
-proc line {f0 offset} {
+# Null search on a synthetic ratio (f0 - f)/1 GHz with an imaginary floor
+proc line {f0 floor} {
     set frequencies {}
     set response {}
     for {set i 0} {$i <= 40} {incr i} {
         set f [expr {2.0e9 + $i * 25e6}]
         lappend frequencies $f
-        set x [expr {($f - $f0) / 1e9}]
-        lappend response [list [expr {$x + $offset}] [expr {0.5 * $x}]]
+        lappend response [list [expr {($f0 - $f) / 1e9}] $floor]
     }
     return [list $frequencies $response]
 }
 test rc-trim-null {the null between two points} -body {
-    near [rc_trim::null_frequency {*}[line 2.6123e9 0]] 2.6123e9 1e-9
+    near [rc_trim::sequence_null {*}[line 2.6123e9 0.02]] [expr {1 / (2 * acos(-1) * 2.6123e9)}] 1e-9
 } -result ok
 test rc-trim-null-edge {a null beyond the sweep fails} -body {
-    rc_trim::null_frequency {*}[line 1.9e9 0]
+    rc_trim::sequence_null {*}[line 1.9e9 0]
 } -returnCodes error -match glob -result {no null inside*}
-test rc-trim-null-shallow {a response that only dips fails} -body {
-    rc_trim::null_frequency {*}[line 2.6e9 0.1]
-} -returnCodes error -match glob -result {no null: *}
+test rc-trim-null-shallow {a ratio whose floor stays high fails} -body {
+    rc_trim::sequence_null {*}[line 2.6e9 0.1]
+} -returnCodes error -match glob -result {no null: the rejected sequence is still 0.1 of*}
 test rc-trim-null-short {two points are too few} -body {
-    rc_trim::null_frequency {1e9 2e9} {{1 0} {-1 0}}
+    rc_trim::sequence_null {1e9 2e9} {{1 0} {-1 0}}
 } -returnCodes error -match glob -result {null search needs three or more points*}
+
+# Two drives of one coupled stage: one pair in antiphase, then the other pair
+proc coupled_two {r c coupling load} {
+    lassign [coupled_stage $r $c $coupling $load] frequencies inputs outputs
+    lassign [coupled_stage $r $c $coupling $load {{0 0} {1 0} {0 0} {-1 0}}] - other_inputs \
+        other_outputs
+    return [list $frequencies $inputs $outputs $other_inputs $other_outputs]
+}
+test rc-trim-coupled-two {two drives read the coupled stage at its time constant} -body {
+    near [expr {[rc_trim::stage_tau_two {*}[coupled_two 445 140e-15 3e-15 15e-15]] * 1e12}] \
+        62.3 1e-3
+} -result ok
+test rc-trim-coupled-two-floor {two drives refuse a floor over 5 % too} -body {
+    rc_trim::stage_tau_two {*}[coupled_two 445 140e-15 20e-15 15e-15]
+} -returnCodes error -match glob -result {no null: the rejected sequence is still 0.07* of the passed*}
 
 # Worst section, unequal values in both orders
 foreach {name order} {first {138.0 141.0} last {141.0 138.0}} {

@@ -31,12 +31,18 @@ test trim-centres {each centre maps to its own code} -body {
 test trim-near {ratios between centres go to the nearer one} -body {
     lmap ratio {1.05 1.03 0.995 0.95 0.93} {trim::code_for_ratio $ratio}
 } -result {5 6 7 10 11}
-test trim-clamp-high {ratios above the table give code 0} -body {
-    lmap ratio {1.1628 1.2 3.0} {trim::code_for_ratio $ratio}
+test trim-end-high {up to half a step above the top centre gives code 0} -body {
+    lmap ratio {1.1628 1.17 1.1759} {trim::code_for_ratio $ratio}
 } -result {0 0 0}
-test trim-clamp-low {ratios below the table give code 15} -body {
-    lmap ratio {0.8621 0.8 1e-3} {trim::code_for_ratio $ratio}
+test trim-end-low {up to half a step below the bottom centre gives code 15} -body {
+    lmap ratio {0.8621 0.858 0.8546} {trim::code_for_ratio $ratio}
 } -result {15 15 15}
+foreach {name ratio} {above 1.1761 far-above 3.0 below 0.8545 far-below 1e-3} {
+    test trim-outside-$name "ratio $ratio outside the table fails" -body {
+        trim::code_for_ratio $ratio
+    } -returnCodes error -result [format "resistance ratio %.4g is outside the code table's\
+        range 0.8545 to 1.1760" $ratio]
+}
 test trim-midway {midway picks the lower code, either side does not} -body {
     lmap ratio {0.9902 0.99021 0.99019 1.1496 0.86965 1.05275} {trim::code_for_ratio $ratio}
 } -result {7 7 8 0 14 4}
@@ -45,8 +51,24 @@ test trim-ratio {voltage over current times the nominal replica} -body {
 } -result {1.000000000 1.000000000 1.089799477}
 test trim-reading {readings to codes} -body {
     list [trim::code_for_reading 0.18352 100e-6] [trim::code_for_reading 0.19 100e-6] \
-        [trim::code_for_reading 0.15 100e-6] [trim::code_for_reading 0.30 100e-6]
-} -result {7 5 15 0}
+        [trim::code_for_reading 0.16 100e-6] [trim::code_for_reading 0.21 100e-6]
+} -result {7 5 14 1}
+
+# Readings at and beyond the ends of the table (0.15683 to 0.21582 V at 100 uA)
+test trim-reading-ends {just inside each end gives the end code} -body {
+    list [trim::code_for_reading 0.2158 100e-6] [trim::code_for_reading 0.1569 100e-6]
+} -result {0 15}
+foreach {name volts ratio} {
+    open 2.0 10.9
+    short 0.003 0.01635
+    just-high 0.2159 1.176
+    just-low 0.1568 0.8544
+} {
+    test trim-reading-$name "a reading of $volts V at 100 uA fails and names itself" -body {
+        trim::code_for_reading $volts 100e-6
+    } -returnCodes error -result "replica reading $volts V at 100e-6 A: resistance ratio $ratio\
+        is outside the code table's range 0.8545 to 1.1760"
+}
 
 # Bits, TRIM0 first
 test trim-bits {asymmetric codes and both ends} -body {
@@ -111,8 +133,17 @@ test trim-first-use {the table is loaded on first use} -body {
 test trim-project-table {tcl/trim_table.tcl exists and is valid} -body {
     fresh {
         trim::table
-        list [dict size $trim::table] [trim::code_for_ratio 1e-3] [trim::code_for_ratio 1e3]
+        list [dict size $trim::table] [trim::code_for_ratio [dict get $trim::table 0]] \
+            [trim::code_for_ratio [dict get $trim::table 15]]
     }
-} -result {16 15 0}
+} -result {16 0 15}
+
+# An open RREP reads the tester's compliance, a shorted one a few mV
+foreach {name volts} {open 2.0 short 0.003} {
+    test trim-project-$name "the project table refuses a $name RREP" -body {
+        fresh [list trim::code_for_reading $volts 100e-6]
+    } -returnCodes error -match glob -result "replica reading $volts V at 100e-6 A: *\
+        outside the code table's range *"
+}
 
 cleanupTests
