@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: check test layout layout-png signoff lo lo-untrimmed lo-off rc-trim cases trim-table \
-	shifter-buffers buffer-ppf-loss tcap-sweep replica-track
+	shifter-buffers buffer-ppf-loss tcap-sweep replica-track logic flow trim-temperature-sweep replica-read model model-sweep model-defaults
 
 # The test command of the README: Tcl tests, the layout from source, then the whole sign-off
 check: test layout signoff
@@ -48,6 +48,15 @@ trim-table: layout
 	signoff extract $(ARRAY_CONFIG) --out build/trim_table/extract_log --to build/trim_table/extract
 	tclsh tcl/make_trim_table.tcl build/trim_table/extract/lo_array.spice
 
+# every code over temperature at the resistor corners, recorded in doc/trim_temperature.md
+trim-temperature-sweep: layout
+	signoff extract $(ARRAY_CONFIG) --out build/trim_temperature/extract_log --to build/trim_temperature/extract
+	tclsh tcl/trim_temperature_sweep.tcl build/trim_temperature/extract/lo_array.spice build/trim_temperature
+
+# Production replica read with 1 ohm in the VSS return
+replica-read:
+	for corner in tt slow fast; do $(SIM) replica_read --corner $$corner --samples 0 || exit 1; done
+
 # Block benches of the design review
 shifter-buffers:
 	$(SIM) shifter_buffers --corner slow
@@ -61,3 +70,28 @@ tcap-sweep:
 
 replica-track:
 	for corner in tt slow fast; do $(SIM) replica_track --corner $$corner || exit 1; done
+
+# Trim register: Icarus benches, then the stock OpenROAD flow
+logic:
+	$(SIM) logic --corner tt --samples 0
+	$(SIM) logic_reset --corner tt --samples 0
+
+flow:
+	$(SIM) flow --corner tt --samples 0
+
+# Real-number model against the transistors at typical, 2.75 GHz
+model:
+	$(SIM) model --corner tt --at flo=2.75e9
+
+# Model over every code, 2.5 to 3.0 GHz and 1.08 to 1.32 V, typical parameters
+model-sweep:
+	tclsh model/sweep.tcl
+
+# The model's defaults from block runs at tt
+model-defaults: layout
+	$(SIM) model_parameters --corner tt --at flo=2.75e9 --samples 0 --out build/model/typical/tt_2750
+	$(SIM) model_parameters --corner tt --at flo=2.5e9 --samples 0 --out build/model/typical/tt_2500
+	$(SIM) model_parameters --corner tt --at flo=3.0e9 --samples 0 --out build/model/typical/tt_3000
+	$(SIM) model_parameters --corner tt --at flo=2.75e9 --at vdd=1.08 --samples 0 --out build/model/typical/tt_2750_v108
+	$(SIM) model_parameters --corner tt --at flo=2.75e9 --at vdd=1.32 --samples 0 --out build/model/typical/tt_2750_v132
+	tclsh model/defaults.tcl build/model/typical

@@ -66,7 +66,8 @@ First review
      - rppd's TC2 widens the temperature share of the time-constant budget.
      - minor
      - The code table centres the unit's measured drift over -40 to 125 C.
-     - ``make trim-table``; the sweep of every code over temperature is not written yet.
+     - ``make trim-table``; ``make trim-temperature-sweep`` measures every code over -40 to
+       125 C at the three resistor corners on the extraction (``doc/trim_temperature.md``).
 
 Second review
 -------------
@@ -85,15 +86,17 @@ Second review
        runs untrimmed in the vehicle.
      - serious
      - The code is stored by the host (non-volatile memory or fuses) and must be reloaded
-       after every reset before the LO is used.
-     - Not built yet: the trim register and its bench are pending.
+       after every reset before the LO is used. The datasheet gives the sequence.
+     - ``logic_bench`` (store, reset, see 7, reload) and ``logic_reset`` in Icarus.
    * - S2
      - Third harmonic of the limiting buffers passes the polyphase filters with the wrong
        phase and moves the zero crossings.
      - serious
-     - Still open. The transistor benches measure its effect on the zero crossings, but the
-       harmonic has no budget line of its own and the model does not exist yet.
-     - ``lo`` bench (transient, so the harmonic is included); the model is pending.
+     - A series-LC trap across each buffer's outputs holds the harmonic under 1 % at the
+       filter inputs, a row of its own (``h3``). The model carries each buffer's third
+       harmonic, with its phase and its slope against gate level, through both filters and
+       finds each output's zero crossing from both harmonics.
+     - ``h3`` and ``h3_low_supply`` rows; ``lo`` bench (transient); ``model`` row.
    * - S3
      - Trim switches on filter nodes that swing above VDD partly turn on and overstress the
        oxide at fast_hot.
@@ -108,15 +111,17 @@ Second review
        can confirm a wrong code.
      - serious
      - MSB first on four clock edges, then a load pulse updates TRIM; readback returns the
-       active TRIM value.
-     - Not built yet: the trim register and its bench are pending.
+       active TRIM value, taken from the TRIM flops by a pointer and never from the shift
+       chain.
+     - ``logic_bench`` (asymmetric codes, readback after each load, a shifted code without a
+       load); planted fault ``trim_shift_reversed``.
 
 Review of the first whole circuit
 ---------------------------------
 
 The first whole circuit was read as a netlist and run on the schematic at crossings outside
-the locked corners. V1 to V4 are fixed in the circuit or the benches. V5 belongs to the
-production chain and is still open.
+the locked corners. V1 to V4 are fixed in the circuit or the benches, and V5 in the production
+read.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +178,11 @@ production chain and is still open.
      - The replica read shares its VSS return with about 7 mA of buffer current, and a
        reading outside the code table is mapped to a code.
      - serious
-     - Not fixed yet. It comes with the trim register and the production chain.
-     - ``signoff/pending`` (``replica_read``).
+     - The replica is read with the part unpowered, so only the test current returns
+       through VSS (0.055 % per ohm at tt). A reading more than half a step beyond either
+       end of the code table is an error (``doc/notes/production.md``).
+     - ``replica_read`` row (1 ohm in the VSS return, same code at tt, slow and fast);
+       ``tests/trim.test`` (open and shorted RREP, readings just outside each end).
 
 Review of the changed netlists
 ------------------------------

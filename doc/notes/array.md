@@ -147,7 +147,9 @@ sequence into it to fill the null. On an ideal filter whose stage-2 branches 1 a
 +1 %. The bench therefore runs the sweep again with the LO quiet and a 1 mA test current
 into m1 and out of m3 of each filter. The two drives give the rejected sequence's own
 transfer apart from the leak, and its null is the stage's mean tau (within 0.02 % for 5 %
-and 0.1 % for 10 % of such a difference).
+and 0.1 % for 10 % of such a difference). The two drives give the passed sequence's own
+transfer as well, and stage 2 is read from the sign change of the one over the other,
+like stage 1.
 
 The null counts R times every capacitance across a branch. That includes the series part of
 each off bit (the bit in series with its switch's drain-source capacitance) and any coupling
@@ -228,6 +230,13 @@ The bench prints the worst of the p and n sides. The two sides agree within 0.7 
 - On the drawn array, rc_trim gave no figure: the coupling across each stage-1 resistor left
   a floor under the null (0.082 of the sweep's median), which the 20-fold dip test refused.
   Stage 1 is now read from the sign change of the rejected over the passed sequence.
+- The temperature sweep of every code (`make trim-temperature-sweep`) found the same floor
+  at stage 2. Filter A's stage 2 at the slow corner gave no figure for codes 6, 7 and 10
+  to 15, the floor lying at 0.051 to 0.069 of the median against the 20-fold test (a run
+  on commit 5178342 with the production-read changes in the working tree, build/replica).
+  The picked code 3 was read. Stage 2 is now read by the same sign change, from the two
+  drives' own transfers of both sequences, which reads the picked codes in CI exactly as
+  before (0.497, 1.998 and 2.634 % at tt, slow and fast, commit 71dee79, build/lead/rc2_*).
 
 - Transmission gates at a mid-rail common mode (0.6 V) gave R_on*C_off of 6.7 ps at tt and
   15 ps at ss. Holding R_on*C_bit to 4 % of tau then left an off residue larger than the
