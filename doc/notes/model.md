@@ -1,0 +1,63 @@
+# Real-number model notes
+
+`model/pawoctetlo_model.sv` solves the chain as phasors at flo and at 3 flo. The LO source
+(50 ohm and 20 pF a side) drives both shifter branches, each loaded by its buffer's input
+admittance and its gate node's capacitance. Each buffer is a gain, a delay and a third
+harmonic with its phase, all three with a slope against the gate level, which carries the
+buffer's AM-PM. Both two-stage filters are solved as nodal equations with their node
+capacitance, the 0.6 pF input coupling, Cc and the mixer base's admittance. Each output
+pair is rebuilt from both harmonics, and its rising and falling zero crossings are found
+by Newton iteration, so the third harmonic moves the crossings as it does in the
+transistor benches (design review S2).
+
+## Parameters
+
+`benches/model.tcl` takes every parameter at its own corner and flo, on the netlist that
+signoff gives it (the extracted array with the schematic buffers and bias):
+
+- the trim code, by the production read;
+- one .ac run of the array with its real neighbours at codes 0, 1, 2, 4 and 8: the unit
+  resistance from the replica, each shifter capacitor and each bit of it, the filter
+  stages by rc_trim's reading, and each filter node's shunt capacitance by KCL at its own
+  nodes;
+- two transients at the trim code, with the LO at 0.4 and 0.36 V, which give each buffer's
+  input admittance, gain, delay and third harmonic and their slopes against gate level,
+  and the mixer base's admittance;
+- the capacitance of the filter input and output nets from the extraction.
+
+The model never reads an output phase. The bench then runs the model in Icarus and the
+whole transistor circuit (`benches/lo.tcl`) at the same point and prints `err_deg`, the
+worst difference of the eight adjacent steps, and the model's own phase error.
+
+The defaults in the model are the typical parameters, written by `model/defaults.tcl` from
+five runs of `tclsh benches/model.tcl --parameters` at tt (`make model-defaults`), so the
+model runs without a parameter file in the logic bench and in `make model-sweep`.
+
+## Figures
+
+From the bench's runs while it was written (`signoff sim` of a private copy of the
+configuration, build/model, with the files that went into commit 2ca7522): `err_deg` 0.133 deg
+at tt and 2.75 GHz, the model's own phase error 0.292 deg against the transistors'
+0.209 deg. Off the row, at tt, it gave 0.36 deg at 2.5 GHz and 0.11 deg at 3.0 GHz. With
+the planted fault `trim_order` (the top's TRIM pins in reverse order, so code 7 acts as 14)
+the row reads 0.635 deg and fails.
+
+## Failures met
+
+- Before the model carried AM-PM, the reversed trim order moved its steps by about
+  0.2 deg while the transistors moved by 0.55 deg, so the fault would have read about
+  0.3 deg and passed. The buffers' delay falls by about 0.52 deg per dB of gate level, and
+  code 14 moves the HP and LP gate levels apart by about 0.8 dB. The second transient at
+  0.36 V gives the slopes.
+- The filter nodes' capacitance taken from the extraction's capacitors alone left the
+  model's swing 2.9 dB high (398 against 288 mV), because the off trim bits and the switch
+  junctions on those nodes are devices. It is now fitted by KCL from the .ac node voltages
+  (302 against 288 mV).
+- An off HP bit leaves its capacitor and switch node on the buffer gate, so the HP gate
+  node's capacitance follows the code. It is fitted bit by bit.
+- One buffer shape for both paths was wrong at 2.5 GHz (0.53 against 0.92 deg), because the
+  measured values include AM-PM at different gate levels. Each buffer has its own shape,
+  taken at the reference gate level.
+- Icarus 13 crashes when a task's output argument is an element of an unpacked array, and
+  on two-dimensional real arrays in automatic tasks. The model uses flat arrays and scalar
+  temporaries.
