@@ -94,15 +94,34 @@ The tests (Tcl measurement and trim, the layout from its script, then the whole 
 `layout/lo_array.py`, and then runs `signoff run signoff/lo_array.toml` (DRC, LVS and
 extraction of the drawn array, and its rc_trim row) and `signoff run
 signoff/pawoctetlo.toml`, whose benches simulate the extracted array with the schematic
-buffers and bias. CI runs the same command through `.ci/run`. `make layout-png` redraws
-`doc/lo_array_layout.png`. The block benches of the design review are make
-targets (`make shifter-buffers`, `make buffer-ppf-loss`, `make tcap-sweep`,
-`make replica-track`, `make rc-trim`), and `make trim-table` remakes the code table on the extracted array.
+buffers and bias, run the trim register's Icarus benches and take it through the stock
+OpenROAD flow. CI runs the same command through `.ci/run`.
+
+Single benches and records:
+
+| command | what it runs |
+|---|---|
+| `make lo`, `make lo-untrimmed`, `make lo-off`, `make rc-trim` | main benches at one corner |
+| `make model` | the real-number model against the transistors at tt, 2.75 GHz |
+| `make logic`, `make flow` | the trim register's Icarus benches; its OpenROAD flow and timing |
+| `make replica-read` | the production read with 1 ohm in the VSS return at tt, slow and fast |
+| `make model-sweep` | the model over every code, the band and the supply range (`doc/model_sweep.md`) |
+| `make trim-temperature-sweep` | every code from -40 to 125 C at the resistor corners on the extraction (`doc/trim_temperature.md`) |
+| `make trim-table` | the code table, measured on the extracted array |
+| `make model-defaults` | the model's typical parameters from block runs |
+| `make layout-png` | `doc/lo_array_layout.png` |
+| `make shifter-buffers`, `make buffer-ppf-loss`, `make tcap-sweep`, `make replica-track` | block benches of the design review |
+
+`tclsh doc/plots.tcl RUN SWEEP LABEL` draws the datasheet's plots from a whole sign-off
+run's `build/signoff/pawoctetlo` and the temperature sweep's work folder.
 
 ## Tools
 
 The project needs ngspice with the IHP SG13G2 kit under `PDK_ROOT`, KLayout with the kit's
-PCells, tclsh 8.6 with tcltest, and `signoff`, the sign-off command of this machine. `signoff` is the project's
+PCells, tclsh 8.6 with tcltest, Icarus Verilog (iverilog and vvp, with `-g2012`),
+OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform, Yosys with
+`read_slang`, OpenROAD, and `signoff`, the sign-off command of this machine. gnuplot draws
+the plots of the records and the datasheet, outside CI. `signoff` is the project's
 sign-off: only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF
 OPEN means that every item that failed stands in `signoff/pending`, which lists each row
 not met yet with its figure and each part not built yet.
@@ -114,7 +133,10 @@ not met yet with its figure and each part not built yet.
 | `cells/` | one subcircuit a file: `pawoctetlo` (top), `lo_array` and its children, `lo_buffer`, `lo_bias` |
 | `layout/` | the KLayout script that draws `lo_array`, and the script that plots it |
 | `benches/` | ngspice decks, Tcl command benches, the LO source and mixer-load fixtures |
-| `tcl/` | ngspice runs, raw-file reader, zero-crossing measurement, production trim and its code table |
+| `tcl/` | ngspice runs, raw-file reader, zero-crossing measurement, production trim, its code table and the temperature sweep |
+| `rtl/` | `trim_ctrl`, the serial trim register |
+| `model/` | the real-number model, its runner, its defaults' generator and its sweep |
+| `flow/` | the trim register through OpenROAD-flow-scripts, and its final timing |
 | `tests/` | tcltest files; `tests/cases/` holds inputs written by `tests/make_cases.tcl`, `tests/faults/` the planted faults |
 | `signoff/` | the two configurations, the specification's rows and the pending list |
-| `doc/` | design review, crossing table, design notes and the layout plot |
+| `doc/` | datasheet, design review, crossing table, design notes, records and plots |
