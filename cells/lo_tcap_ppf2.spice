@@ -27,6 +27,11 @@ xsw3 x3 G3 B VSS sg13_lv_nmos w=7.4u l=0.13u ng=2 as=1.26p ad=1.26p ps=8.08u pd=
 * only leakage. The keeper of an on bit is off and adds no channel to the node.
 xkeep0 x0 GB0 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
 xkeep0s z0 GB0 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
+* While bit 0 is on, both of its keepers are off. A weak NMOS on G0 then ties
+* the LSB's joined node to VSS, so its level does not rest on leakage. Tied to
+* VKEEP the switch had no drive left at slow_cold, and tied to B the device's
+* channel loaded the stage output.
+xhold0 z0 G0 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
 xkeep1 x1 GB1 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
 xkeep2 x2 GB2 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
 xkeep3 x3 GB3 VKEEP VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u

@@ -243,8 +243,11 @@ figures of the committed layout.
        on, both its keepers are off and that node has no DC path (0.235 V with a 1 Tohm
        shunt, 0.365 V with 1000 Tohm at slow_cold, code 3). No figure fails.
      - minor
-     - Not fixed yet: a weak device gated by G0 from that node to VKEEP.
-     - ``signoff/pending`` (``lsb_node_level``).
+     - A keeper-sized NMOS gated by G0 (xhold0) ties z0 to VSS while bit 0 is on, so the
+       switch keeps the whole supply as gate drive. Tied to VKEEP it left the switch without
+       drive at slow_cold, and tied to B it loaded the stage output (``doc/notes/keepers.md``).
+     - ``device_voltage`` rows at slow_cold and fast_hot; ``rc_trim``; LVS of the drawn
+       array.
    * - C5
      - Supply power is 9.32 mW at tt against the architecture's 7.6 mW budget, and 8.76 to
        10.25 mW over the 20 mismatch samples, from the 61 to 1 tail mirror off one small

@@ -716,15 +716,16 @@ def tile_devices(path, branch):
 
 
 def trimmed_cap(group):
-    """The fixed cap, and each bit's caps, switch and keepers, the plates on the common net joined."""
+    """The fixed cap, and each bit's caps, switch, keepers and hold device, the plates on the common net joined."""
     by = {d["name"].rsplit("/", 1)[1]: d for d in group}
     fixed = Cap(by["xfixed"])
     bits = {}
     for name in sorted(by):
-        match = re.fullmatch(r"x(cap|sw|keep)(\d+)s?", name)
+        match = re.fullmatch(r"x(cap|sw|keep|hold)(\d+)s?", name)
         if match:
-            bit = bits.setdefault(int(match.group(2)), {"caps": [], "row": []})
-            bit["caps" if match.group(1) == "cap" else "row"].append(macro(by[name]))
+            bit = bits.setdefault(int(match.group(2)), {"caps": [], "row": [], "hold": []})
+            kind = {"cap": "caps", "hold": "hold"}.get(match.group(1), "row")
+            bit[kind].append(macro(by[name]))
     common = fixed.device["nets"][0]
     joined = [fixed] + [c for bit in bits.values() for c in bit["caps"] if c.device["nets"][0] == common]
     bar = {"top": 2.3 + max(c.cl for c in joined) + 0.1, "spans": []}
@@ -747,7 +748,13 @@ def tile_bands(parts, turn=0):
         caps = extra + [fixed]
         for cap in caps:
             cap.w += turn
+
+        # Hold devices go at the end of the gap under the fixed cap, next to bit 0's
+        # group, which is the widest in the row and has no room for them.
+        holders = [m for bit in bits for m in bit["hold"]]
+        row += holders
         spread(caps, row)
+        row = [m for m in row if m not in holders] + holders
         for index, bit in enumerate(bits):
             if index == 2:
                 row.append(Tap())

@@ -59,7 +59,7 @@ routed shifter) and counted with the same script, in fF:
 | LOP / LON | 98.8 / 126.0 | 63.6 / 62.9 |
 | trim lines (G, GB, VKEEP) on one gate node | 8 to 17 | 0.8 or less |
 
-The array is 273.8 x 271.1 um. After the capacitors were re-centred on this wiring (see the
+The array is 276.7 x 272.5 um. After the capacitors were re-centred on this wiring (see the
 array note), `signoff sim signoff/lo_array.toml rc_trim` (build/lead/m_tt, m_slow, m_fast)
 reads the p and n sides within 0.7 % of each other.
 
@@ -107,10 +107,17 @@ the node targets, so the committed script is the second floorplan.
   in a private copy of the cells. The tile packer found no order of the stage-2 caps that
   left room for the extra pins ("no order of the tile's caps leaves room"), so the device is
   not in the design and C4 stays in `signoff/pending`.
+- The device that now holds that node (xhold0, from z0 to VSS, see the keeper notes) sits
+  at the end of the gap under the stage-2 output and fixed capacitors, next to bit 0's
+  group. That group is the widest part of the row, and a fourth device in it had left xcap0s
+  no place for its pins. The tile and the array keep their size (276.7 x 272.5 um). The z0
+  track runs 11.3 um instead of 4.5 um, so z0 carries 7.9 fF of wiring instead of 5.3 fF,
+  and the filter nodes gain 0.08 fF or less (extractions in build/c4/run_array and
+  build/c4/base/run_array).
 
 ## Open
 
-- The array (273.8 x 271.1 um) is over the 200 x 200 um budget. The switch and keeper macros are sparse (a
+- The array (276.7 x 272.5 um) is over the 200 x 200 um budget. The switch and keeper macros are sparse (a
   keeper takes 3.4 um of row) and every channel carries eleven bus tracks.
 - The filter nodes carry 25 to 36 fF of wiring where the swing margin holds about 10 fF,
   which costs the extracted swing row in `signoff/pending` (design review case C1).
