@@ -32,6 +32,9 @@ applied for the whole run. The corners ss_bcs, ss_bcs_cold and ff_wcs are the pr
 crossings of MOS against passives, and rows marked "fast and hot at 1.08 V" are the
 low-supply crossing.
 
+The datasheet (`doc/datasheet.md`) explains the design, the pins, the trim register's
+protocol and the production read, and gives every figure with its source and run.
+
 Every row that misses stands in `signoff/pending` with its cause. In short, the drawn
 filter nodes carry 25 to 36 fF of wiring against the 10 fF that the swing margin holds, so
 the swing misses at 3.0 GHz at every corner but ff_wcs, and at ss_bcs across the band. On the schematic with its
@@ -42,43 +45,46 @@ extraction, which the code table is measured on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: eight phases in order, adjacent-phase error after trim, 2.75 GHz | at most 3 | 0.20906 | deg | tt flo=2750000000.0 | 0.20906 | 0.20906 | met on the schematic |
-| Main function at every corner: adjacent-phase error after trim, 2.75 GHz | at most 3 | 1.5637 | deg | fast_hot flo=2750000000.0 | 0.20906 | 1.5637 | met on the schematic |
-| Adjacent-phase error after trim, 2.5 / 2.75 / 3.0 GHz | at most 3 | 2.8007 | deg | fast_hot flo=2500000000.0 | 0.20906 | 2.8007 | met on the schematic |
-| Amplitude imbalance across the eight outputs after trim | at most 1.5 | 0.63111 | dB | slow flo=2500000000.0 | 0.12255 | 0.63111 | met on the schematic |
-| Output swing per pair into the mixer load, 400 mV peak differential in | at least 250 | 202.84 | mV pk diff | ss_bcs flo=3000000000.0 | 202.84 | 357.16 | missed on the schematic |
-| Mismatch spread of adjacent-phase error after trim (mean over samples of the rms over the eight pairs) | at most 1 | 0.31007 | deg | tt flo=2750000000.0, mean of 20 samples | 0.31007 | 0.31007 | met on the schematic |
-| Trimmed RC time constant against nominal, capacitor typical | at most 3 | 2.634 | % | fast | 0.497 | 2.634 | met on the schematic |
-| Buffer ring-down with the LO off (pk-pk differential, last 5 ns of 50 ns) | at most 1 | 4.3221e-08 | mV pk-pk | fast_hot | 3.4224e-08 | 4.3221e-08 | met on the schematic |
+| Main function at typical: eight phases in order, adjacent-phase error after trim, 2.75 GHz | at most 3 | 0.20427 | deg | tt flo=2750000000.0 | 0.20427 | 0.20427 | met on the schematic |
+| Main function at every corner: adjacent-phase error after trim, 2.75 GHz | at most 3 | 1.561 | deg | fast_hot flo=2750000000.0 | 0.20427 | 1.561 | met on the schematic |
+| Adjacent-phase error after trim, 2.5 / 2.75 / 3.0 GHz | at most 3 | 2.7991 | deg | fast_hot flo=2500000000.0 | 0.20427 | 2.7991 | met on the schematic |
+| Amplitude imbalance across the eight outputs after trim | at most 1.5 | 0.63089 | dB | slow flo=2500000000.0 | 0.1225 | 0.63089 | met on the schematic |
+| Output swing per pair into the mixer load, 400 mV peak differential in | at least 250 | 202.04 | mV pk diff | ss_bcs flo=3000000000.0 | 202.04 | 355.48 | missed on the schematic |
+| Mismatch spread of adjacent-phase error after trim (mean over samples of the rms over the eight pairs) | at most 1 | 0.31581 | deg | tt flo=2750000000.0, mean of 20 samples | 0.31581 | 0.31581 | met on the schematic |
+| Trimmed RC time constant against nominal, capacitor typical | at most 3 | 2.635 | % | fast | 0.497 | 2.635 | met on the schematic |
+| Buffer ring-down with the LO off (pk-pk differential, last 5 ns of 50 ns) | at most 1 | 4.2931e-08 | mV pk-pk | fast | 3.4598e-08 | 4.2931e-08 | met on the schematic |
 | Supply power at 1.2 V, 2.75 GHz | at most 10 | 9.0565 | mW | tt flo=2750000000.0 | 9.0565 | 9.0565 | met on the schematic |
-| Real-number model against transistors, per adjacent pair, 2.75 GHz | at most 0.5 |  | deg |  |  |  | not measured |
-| Self-checking bench of the trim register around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Trim register through the stock OpenROAD flow: worst setup slack at slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Trim register through the stock OpenROAD flow: worst hold slack at slow and fast, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Trim register through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Adjacent-phase error after trim at typical (stretch) | at most 1.5 | 1.2741 | deg | tt flo=2500000000.0 | 0.20906 | 1.2741 | met on the schematic (stretch) |
-| Amplitude imbalance before trim (nominal code), reported | no limit | 0.40567 | dB | tt flo=2500000000.0 | 0.091713 | 1.0836 | measured on the schematic (stretch) |
-| Residual RC time-constant error after trim at the capacitor corners, reported | no limit | 12.877 | % | slow_cold | 9.336 | 12.877 | measured on the schematic (stretch) |
-| Output swing per pair into the mixer load, fast and hot at 1.08 V | at least 250 | 206.07 | mV pk diff | fast_hot flo=3000000000.0 vdd=1.08 | 206.07 | 235.98 | missed on the schematic |
-| Adjacent-phase error after trim, fast and hot at 1.08 V | at most 3 | 2.6409 | deg | fast_hot flo=2500000000.0 vdd=1.08 | 0.4888 | 2.6409 | met on the schematic |
-| Amplitude imbalance after trim, fast and hot at 1.08 V | at most 1.5 | 0.41705 | dB | fast_hot flo=2500000000.0 vdd=1.08 | 0.21712 | 0.41705 | met on the schematic |
-| Buffer ring-down with the LO off, fast and hot at 1.08 V | at most 1 | 4.3903e-08 | mV pk-pk | fast_hot vdd=1.08 | 4.3903e-08 | 4.3903e-08 | met on the schematic |
-| Third harmonic at the filter inputs against the fundamental, 2.5 / 2.75 / 3.0 GHz | at most 1 | 0.74969 | % | fast_hot | 0.30793 | 0.74969 | met on the schematic |
-| Third harmonic at the filter inputs, fast and hot at 1.08 V | at most 1 | 0.78461 | % | fast_hot vdd=1.08 | 0.78461 | 0.78461 | met on the schematic |
-| Lowest voltage of any off trim-bit switch node over the LO cycle, after trim and at codes 0 and 15 | at least 0 | 0.3313 | V | slow_cold flo=2500000000.0 | 0.3313 | 0.47068 | met on the schematic |
-| Lowest voltage of any off trim-bit switch node, fast and hot at 1.08 V | at least 0 | 0.35567 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.35567 | 0.3664 | met on the schematic |
-| Largest gate-source voltage of an off trim switch, its lower terminal as source | at most 0.1 | 0.0010006 | V | slow_cold flo=2500000000.0 | 0.00052873 | 0.0010006 | met on the schematic |
-| Largest gate-source voltage of an off trim switch, fast and hot at 1.08 V | at most 0.1 | 0.00077263 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.00074425 | 0.00077263 | met on the schematic |
+| Real-number model against transistors, per adjacent pair, 2.75 GHz | at most 0.5 | 0.13891 | deg | tt flo=2750000000.0 | 0.13891 | 0.13891 | met on the schematic |
+| Self-checking bench of the trim register around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Trim register through the stock OpenROAD flow: worst setup slack at slow and fast, 5 % derate | at least 0 | 5.7384 | ns | tt | 5.7384 | 5.7384 | met |
+| Trim register through the stock OpenROAD flow: worst hold slack at slow and fast, 5 % derate | at least 0 | 0.1884 | ns | tt | 0.1884 | 0.1884 | met |
+| Trim register through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Adjacent-phase error after trim at typical (stretch) | at most 1.5 | 1.2735 | deg | tt flo=2500000000.0 | 0.20427 | 1.2735 | met on the schematic (stretch) |
+| Amplitude imbalance before trim (nominal code), reported | no limit | 0.40513 | dB | tt flo=2500000000.0 | 0.089533 | 1.0856 | measured on the schematic (stretch) |
+| Residual RC time-constant error after trim at the capacitor corners, reported | no limit | 12.878 | % | slow_cold | 9.334 | 12.878 | measured on the schematic (stretch) |
+| Output swing per pair into the mixer load, fast and hot at 1.08 V | at least 250 | 205.27 | mV pk diff | fast_hot flo=3000000000.0 vdd=1.08 | 205.27 | 235.16 | missed on the schematic |
+| Adjacent-phase error after trim, fast and hot at 1.08 V | at most 3 | 2.6396 | deg | fast_hot flo=2500000000.0 vdd=1.08 | 0.48759 | 2.6396 | met on the schematic |
+| Amplitude imbalance after trim, fast and hot at 1.08 V | at most 1.5 | 0.41661 | dB | fast_hot flo=2500000000.0 vdd=1.08 | 0.21696 | 0.41661 | met on the schematic |
+| Buffer ring-down with the LO off, fast and hot at 1.08 V | at most 1 | 4.3746e-08 | mV pk-pk | fast_hot vdd=1.08 | 4.3746e-08 | 4.3746e-08 | met on the schematic |
+| Third harmonic at the filter inputs against the fundamental, 2.5 / 2.75 / 3.0 GHz | at most 1 | 0.74964 | % | fast_hot | 0.30796 | 0.74964 | met on the schematic |
+| Third harmonic at the filter inputs, fast and hot at 1.08 V | at most 1 | 0.78455 | % | fast_hot vdd=1.08 | 0.78455 | 0.78455 | met on the schematic |
+| Lowest voltage of any off trim-bit switch node over the LO cycle, after trim and at codes 0 and 15 | at least 0 | 0.33132 | V | slow_cold flo=2500000000.0 | 0.33132 | 0.47049 | met on the schematic |
+| Lowest voltage of any off trim-bit switch node, fast and hot at 1.08 V | at least 0 | 0.35549 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.35549 | 0.36623 | met on the schematic |
+| Largest gate-source voltage of an off trim switch, its lower terminal as source | at most 0.1 | 0.00099065 | V | slow_cold flo=2500000000.0 | 0.00052309 | 0.00099065 | met on the schematic |
+| Largest gate-source voltage of an off trim switch, fast and hot at 1.08 V | at most 0.1 | 0.00076671 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.00073637 | 0.00076671 | met on the schematic |
 | Largest voltage between gate, drain and source of any thin-oxide MOS | at most 1.65 | 1.6052 | V | ff_wcs flo=2500000000.0 | 1.3341 | 1.6052 | met on the schematic |
 | Largest voltage between gate, drain and source of any thin-oxide MOS, fast and hot at 1.08 V | at most 1.65 | 1.3865 | V | fast_hot flo=2500000000.0 vdd=1.08 | 1.3107 | 1.3865 | met on the schematic |
-| Largest gate-to-bulk voltage of any thin-oxide MOS, reported | no limit | 1.8926 | V | fast_hot flo=2500000000.0 | 1.502 | 1.8926 | measured on the schematic (stretch) |
-| Smallest gate-source voltage of an on trim switch over the LO cycle, reported | no limit | 0.56642 | V | fast_hot flo=2500000000.0 | 0.56642 | 0.66991 | measured on the schematic (stretch) |
-| Trimmed RC time constant of the drawn array against nominal, capacitor typical | at most 3 | 2.634 | % | fast | 0.497 | 2.634 | met |
+| Largest gate-to-bulk voltage of any thin-oxide MOS, reported | no limit | 1.8925 | V | fast_hot flo=2500000000.0 | 1.502 | 1.8925 | measured on the schematic (stretch) |
+| Smallest gate-source voltage of an on trim switch over the LO cycle, reported | no limit | 0.83781 | V | fast_hot flo=2500000000.0 | 0.6284 | 0.8625 | measured on the schematic (stretch) |
+| Trim code moved by 1 ohm between the VSS pin and the tester's ground during the replica read | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Replica reading moved by 1 ohm in the VSS return, reported | no limit | 0.0546 | % | tt | 0.0504 | 0.0597 | measured on the schematic (stretch) |
+| Trimmed RC time constant of the drawn array against nominal, capacitor typical | at most 3 | 2.635 | % | fast | 0.497 | 2.635 | met |
 
-Run: `.ci/run` in a clean clone of commit d463581 with an empty HOME, 1259 s on 8 cores.
-DRC, LVS and extraction of lo_array passed in the same run, and both planted faults were
-caught.
+Run: `.ci/run` in a clean clone of commit bf45a6d with an empty HOME, 1413 s on 8 cores.
+DRC, LVS and extraction of lo_array passed in the same run, and the four planted faults
+were caught: `tail_fingers` by the power row, `replica_jumper_missing` by LVS,
+`trim_shift_reversed` by the logic bench and `trim_order` by the model row.
 
 ## Use
 
