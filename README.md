@@ -98,7 +98,7 @@ The tests (Tcl measurement and trim, the layout from its script, then the whole 
 
 `make check` runs `tclsh tests/all.tcl`, draws `build/layout/lo_array.gds` with
 `layout/lo_array.py`, and then runs `signoff run signoff/lo_array.toml` (DRC, LVS and
-extraction of the drawn array, and its rc_trim row) and `signoff run
+extraction of the drawn array, its rc_trim row and the goal on its area) and `signoff run
 signoff/pawoctetlo.toml`, whose benches simulate the extracted array with the schematic
 buffers and bias, run the trim register's Icarus benches and take it through the stock
 OpenROAD flow. CI runs the same command through `.ci/run`.

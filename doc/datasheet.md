@@ -208,7 +208,7 @@ the row names its corners.
 | outputs unknown after reset | 0 | 0 | | Icarus, RTL | |
 | register setup and hold slack at slow and fast, 5 % derate | at least 0 ns | 5.74 and 0.19 ns | 50 MHz clock | OpenROAD-flow-scripts, routed | |
 | routing violations of the register | 0 | 0 | | OpenROAD-flow-scripts | |
-| area of lo_array | 200 x 200 um (budget) | 276.7 x 272.5 um (missed) | | drawn array | |
+| area of lo_array | 200 x 200 um (budget, a goal of `signoff/lo_array.toml`) | 276.7 x 272.5 um (missed) | | drawn array | |
 
 Four planted faults were caught in the same run: a tail with fingers missing (by the power
 row), the replica's jumper left out of the layout (by LVS), the shift chain entered from

@@ -117,7 +117,10 @@ the node targets, so the committed script is the second floorplan.
 
 ## Open
 
-- The array (276.7 x 272.5 um) is over the 200 x 200 um budget. The switch and keeper macros are sparse (a
+- The array (276.7 x 272.5 um, 75390 um^2) is over the 200 x 200 um budget, which
+  `signoff/lo_array.toml` checks as a goal on `lo_array.area_um2` (at most 40000 um^2); the goal
+  stands open in `signoff/pending`. Each filter block is 133.5 um square with its rings, 9.6 um
+  of which are the bus rings on each side. The switch and keeper macros are sparse (a
   keeper takes 3.4 um of row) and every channel carries eleven bus tracks.
 - The filter nodes carry 25 to 36 fF of wiring where the swing margin holds about 10 fF,
   which costs the extracted swing row in `signoff/pending` (design review case C1).
