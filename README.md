@@ -81,10 +81,17 @@ extraction, which the code table is measured on.
 | Replica reading moved by 1 ohm in the VSS return, reported | no limit | 0.0546 | % | tt | 0.0504 | 0.0597 | measured on the schematic (stretch) |
 | Trimmed RC time constant of the drawn array against nominal, capacitor typical | at most 3 | 2.635 | % | fast | 0.497 | 2.635 | met |
 
-Run: `.ci/run` in a clean clone of commit bf45a6d with an empty HOME, 1413 s on 8 cores.
-DRC, LVS and extraction of lo_array passed in the same run, and the four planted faults
-were caught: `tail_fingers` by the power row, `replica_jumper_missing` by LVS,
+Run: `.ci/run` in a clean clone of commit 9fa8349 with an empty HOME, 1243 s on 8 cores.
+DRC, LVS and extraction of lo_array passed in the same run; its one open item is the goal
+on its area (75390 um^2 against the 40000 um^2 budget), so `signoff/lo_array.toml` ends in
+SIGNOFF OPEN. The four planted faults were caught: `tail_fingers` by the power row, `replica_jumper_missing` by LVS,
 `trim_shift_reversed` by the logic bench and `trim_order` by the model row.
+
+`signoff run signoff/pawoctetlo.toml --release`, run once after `make layout` in a clean
+clone of 9fa8349, ended in SIGNOFF FAIL (exit 1): at the release bars nothing may be open,
+and the swing and swing_low_supply rows are (202.039 and 205.267 mV, the same as in CI).
+The other 26 rows passed and the three faults of that configuration were caught. pawoctetlo
+is not released.
 
 ## Use
 
