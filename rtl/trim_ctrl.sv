@@ -2,7 +2,8 @@
 // edge, and a rising edge with load high copies that code to trim, which drives
 // TRIM3..0 of the RC array. sdo reads the active trim value back MSB first, picked
 // straight from the trim flops by a pointer that starts at bit 3 after a load or a
-// reset and steps down on every other edge, so the readback repeats every four edges.
+// reset and steps down on each edge without load, so the readback repeats every four
+// edges.
 // Reset gives the nominal code 7, and the host must reload the part's stored code
 // after every reset.
 
