@@ -95,15 +95,9 @@ proc model::code_params {code} {
 proc model::passive_deck {dir} {
     variable codes
     variable shifter_flo
-    set sweep $rc_trim::sweep
-    set injections $rc_trim::injections
 
     set cells [netlist::read [list [spice::netlist]]]
-    set save {}
-    foreach net $rc_trim::labels {
-        regexp {^xppf_(.)_(.*)$} $net -> path node
-        lappend save "${path}_$node" "v(xarray.[netlist::net_path $cells lo_array $net])"
-    }
+    set save [rc_trim::saved_nodes $cells xarray.]
     foreach pin {ap an bp bn} {
         lappend save $pin v($pin)
     }
@@ -114,10 +108,6 @@ proc model::passive_deck {dir} {
     }
     foreach k {0 1 2 3 4 5 6 7} {
         lappend point out$k v(out$k)
-    }
-    set paths [dict create]
-    foreach {name vector} $save {
-        dict set paths $name [string range $vector 2 end-1]
     }
 
     set deck [file join $dir passive.sp]
@@ -131,18 +121,13 @@ proc model::passive_deck {dir} {
         puts $fd "vprobe_$name probe_$name 0 dc 0 ac 1"
         puts $fd "xprobe_$name probe_$name 0 cap_cmim $size"
     }
-    dict for {path nets} $injections {
-        lassign [lmap net $nets {dict get $paths [regsub {^xppf_} $net {}]}] plus minus
-        puts $fd "iinject_${path}_p 0 $plus dc 0 ac 0"
-        puts $fd "iinject_${path}_n $minus 0 dc 0 ac 0"
-    }
+    rc_trim::injection_sources $fd $save
     puts $fd $spice::options
     puts $fd ".control"
     puts $fd "set filetype=binary"
     puts $fd "op"
     puts $fd "let replica_v = v(rrep)"
     puts $fd "echo \"replica_v = \$&replica_v\""
-    lassign $sweep start stop points
     foreach code $codes {
         puts $fd [model::code_params $code]
         puts $fd "reset"
@@ -161,23 +146,7 @@ proc model::passive_deck {dir} {
         }
         puts $fd "write passive_c${code}_shifter.raw lop lon hpp hpn lpp lpn i_hpp i_hpn i_lpp i_lpn\
             [dict keys [concat $save $point]] [dict keys $model::probes]"
-        set quiet {}
-        foreach drive [list sweep {*}[dict keys $injections]] {
-            if {$drive ne "sweep"} {
-                foreach source [concat {v.xsource.vp v.xsource.vn} $quiet] {
-                    puts $fd "alter @$source\[acmag\] = 0"
-                }
-                set quiet [list iinject_${drive}_p iinject_${drive}_n]
-                foreach source $quiet {
-                    puts $fd "alter @$source\[acmag\] = 1m"
-                }
-            }
-            puts $fd "ac lin $points $start $stop"
-            foreach {name vector} $save {
-                puts $fd "let $name = $vector"
-            }
-            puts $fd "write passive_c${code}_$drive.raw [dict keys $save]"
-        }
+        set quiet [rc_trim::injection_runs $fd $save passive_c${code}]
         # sources back to the LO for the next code
         foreach source $quiet {
             puts $fd "alter @$source\[acmag\] = 0"

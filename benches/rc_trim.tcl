@@ -247,30 +247,22 @@ proc rc_trim::stem {dir code temp} {
     return [file join $dir rc_trim_c${code}_t[string map {- m} $temp]]
 }
 
-proc rc_trim::deck {dir code temp} {
-    variable flo
-    variable sweep
+# The labelled filter nodes as name and vector pairs (a_m1 v(...)), with the
+# array instance at the hierarchical path prefix; cells is the netlist as read
+proc rc_trim::saved_nodes {cells prefix} {
     variable labels
-    variable injections
-
-    set cells [netlist::read [list [spice::netlist]]]
     set save {}
     foreach net $labels {
         regexp {^xppf_(.)_(.*)$} $net -> path node
-        lappend save "${path}_$node" "v(xdut.xarray.[netlist::net_path $cells lo_array $net])"
+        lappend save "${path}_$node" "v($prefix[netlist::net_path $cells lo_array $net])"
     }
-    foreach pin {hpp hpn lpp lpn ap an bp bn} {
-        lappend save $pin v(xdut.$pin)
-    }
+    return $save
+}
 
-    set stem [rc_trim::stem $dir $code $temp]
-    set deck $stem.sp
-    set fd [open $deck w]
-    puts $fd "* rc_trim: code $code"
-    puts $fd [spice::header $temp]
-    puts $fd [tester::powered_top [trim::bits $code]]
-    puts $fd "xsource lop lon 0 lo_source amp=0 acmag=1"
-    puts $fd "iforce 0 rrep [trim::test_current]"
+# The test-current sources of each filter, on the nodes that save names, off
+# until a run turns them on
+proc rc_trim::injection_sources {fd save} {
+    variable injections
     set paths [dict create]
     foreach {name vector} $save {
         dict set paths $name [string range $vector 2 end-1]
@@ -280,22 +272,13 @@ proc rc_trim::deck {dir code temp} {
         puts $fd "iinject_${path}_p 0 $plus dc 0 ac 0"
         puts $fd "iinject_${path}_n $minus 0 dc 0 ac 0"
     }
-    puts $fd $spice::options
-    puts $fd ".control"
-    puts $fd "op"
-    puts $fd "let replica_v = v(rrep)"
-    puts $fd "echo \"replica_v = \$&replica_v\""
-    puts $fd "set filetype=binary"
+}
 
-    puts $fd "ac lin 1 $flo $flo"
-    puts $fd "let lop = v(lop)"
-    puts $fd "let lon = v(lon)"
-    foreach pin {hpp hpn lpp lpn} {
-        puts $fd "let $pin = v(xdut.$pin)"
-    }
-    puts $fd "write [file tail $stem]_shifter.raw lop lon hpp hpn lpp lpn"
-
-    # with the LO, then with a test current into each filter and the LO quiet
+# The sweep with the LO, then with the test current into each filter and the LO
+# quiet, each written to STEM_DRIVE.raw. Returns the sources left on.
+proc rc_trim::injection_runs {fd save stem} {
+    variable sweep
+    variable injections
     lassign $sweep start stop points
     set quiet {v.xsource.vp v.xsource.vn}
     foreach drive [list sweep {*}[dict keys $injections]] {
@@ -312,8 +295,45 @@ proc rc_trim::deck {dir code temp} {
         foreach {name vector} $save {
             puts $fd "let $name = $vector"
         }
-        puts $fd "write [file tail $stem]_$drive.raw [dict keys $save]"
+        puts $fd "write ${stem}_$drive.raw [dict keys $save]"
     }
+    return $quiet
+}
+
+proc rc_trim::deck {dir code temp} {
+    variable flo
+
+    set cells [netlist::read [list [spice::netlist]]]
+    set save [rc_trim::saved_nodes $cells xdut.xarray.]
+    foreach pin {hpp hpn lpp lpn ap an bp bn} {
+        lappend save $pin v(xdut.$pin)
+    }
+
+    set stem [rc_trim::stem $dir $code $temp]
+    set deck $stem.sp
+    set fd [open $deck w]
+    puts $fd "* rc_trim: code $code"
+    puts $fd [spice::header $temp]
+    puts $fd [tester::powered_top [trim::bits $code]]
+    puts $fd "xsource lop lon 0 lo_source amp=0 acmag=1"
+    puts $fd "iforce 0 rrep [trim::test_current]"
+    rc_trim::injection_sources $fd $save
+    puts $fd $spice::options
+    puts $fd ".control"
+    puts $fd "op"
+    puts $fd "let replica_v = v(rrep)"
+    puts $fd "echo \"replica_v = \$&replica_v\""
+    puts $fd "set filetype=binary"
+
+    puts $fd "ac lin 1 $flo $flo"
+    puts $fd "let lop = v(lop)"
+    puts $fd "let lon = v(lon)"
+    foreach pin {hpp hpn lpp lpn} {
+        puts $fd "let $pin = v(xdut.$pin)"
+    }
+    puts $fd "write [file tail $stem]_shifter.raw lop lon hpp hpn lpp lpn"
+
+    rc_trim::injection_runs $fd $save [file tail $stem]
     puts $fd ".endc"
     puts $fd ".end"
     close $fd
