@@ -1,4 +1,4 @@
-# Whole LO generator after production trim: phase, amplitude, swing, power
+# Whole LO generator after production trim: phase, amplitude, swing, power, second harmonic
 #
 # Usage: tclsh benches/lo.tcl ?--untrimmed?
 # Run by signoff once per corner, frequency and mismatch sample.
@@ -58,6 +58,8 @@ foreach k {0 1 2 3 4 5 6 7} {
     lappend outputs [dict get $data v(out$k)]
 }
 set figures [lomeas::octet $time $outputs $period $periods]
+set single [lomeas::single_ended $time $outputs $period $periods]
+set harmonics [lomeas::harmonics $time $outputs $period $periods]
 
 set supply {}
 foreach value [dict get $data i(vdd)] {
@@ -70,4 +72,10 @@ foreach name {phase_err_deg phase_rms_deg amp_imb_db swing_mv} {
     puts [format "%s = %.6g" $name [dict get $figures $name]]
 }
 puts [format "power_mw = %.6g" [expr {$power * 1e3}]]
+puts [format "phase_err_se_deg = %.6g" [dict get $single phase_err_se_deg]]
+puts [format "h2_out_pct = %.6g" [dict get $harmonics h2_out_pct]]
+puts [format "h2_cm_pct = %.6g" [dict get $harmonics h2_cm_pct]]
 puts "steps: [dict get $figures steps]"
+puts "steps_se: [lmap step [dict get $single steps] {format %.4f $step}]"
+puts "h2_out: [lmap value [dict get $harmonics out] {format %.4f $value}]"
+puts "h2_cm: [lmap value [dict get $harmonics common] {format %.4f $value}]"
