@@ -246,8 +246,8 @@ proc lomeas::fourier {times values frequency t0 t1} {
 
 # Second harmonic at the bases over the last PERIODS periods, in %:
 #   per output, |V(2f)| / |V(f)| of v(OUTk);
-#   per pair k, the 2f component of (v(OUTk) + v(OUTk+4))/2 against the pair's
-#   single-ended fundamental |V(f) of v(OUTk) - v(OUTk+4)| / 2.
+#   per pair k, |V(2f)| of (v(OUTk) + v(OUTk+4))/2 against the pair's
+#   single-ended fundamental, |V(f)| of (v(OUTk) - v(OUTk+4))/2.
 proc lomeas::harmonics {times outputs period {periods 10}} {
     set t0 [lomeas::window $times $outputs $period $periods]
     set t1 [lindex $times end]

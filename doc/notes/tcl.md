@@ -18,6 +18,14 @@ any step between neighbours falls outside the open range 0 to 90 degrees. A swap
 exchanged outputs and a wrong period then fail instead of giving a number. Note that
 inverting every output at once moves no relative phase and cannot be seen.
 
+`lomeas::single_ended` times each output on its own, at the rising crossings of its
+time-weighted mean over the same window, and `lomeas::harmonics` takes the second harmonic
+at each base and in common mode per pair from `lomeas::fourier`, a Fourier integral that is
+exact on the linear pieces between ngspice's time points. Both share the window, count and
+step checks of `lomeas::octet`, and the figures are defined in the second-harmonic note.
+`lomeas::harmonics` refuses a flat output and an output or pair whose fundamental is under a
+tenth of its half-range, because a ratio to it would mean nothing.
+
 `lomeas::power` expects the current out of the supply as positive, so a bench that saves
 `i(vdd)` negates it first.
 
@@ -38,6 +46,8 @@ wanted amount while the single-ended amplitudes stay as set.
 | 40 points a period, 16 periods at 2.75 GHz | steps of 40, 50 and 39 to 52 degrees | 0.01 degree (largest interpolation error seen 0.008) |
 | 40 points a period, 45 degree steps | amplitudes, swing | 1 uV, 0.01 mV, 0.001 dB (every peak is a sample) |
 | jittered, 200 points a period on average, seed 11 | 50 then 40 degree steps, OUT0 at phase 0 | 0.001 degree |
+| jittered, 200 points a period on average, seed 23, built in measure.test | single-ended steps, second harmonic per output and per pair | 0.01 degree, 0.005 % (linear pieces read a sine about 1e-4 low at f and 3e-4 low at 2f) |
+| triangle on its corners and on 2000 points a period | Fourier amplitude at f and 2f | 1e-9 V (exact on linear pieces) |
 | ngspice RC step, 5 ps steps, tau = 1 ns | binary and ASCII | 0.1 mV against the exact response (13 uV seen) |
 | ngspice AC, 16 points | complex binary (first of two plots) and ASCII | 1e-9 |
 
@@ -59,3 +69,10 @@ wanted amount while the single-ended amplitudes stay as set.
   their names say.
 - tester.tcl calls `trim::test_current`, which the first version of trim.tcl lacked. It now
   returns `test_current_a` of the loaded table.
+- The first tolerance on the Fourier amplitude (1e-5 V on 0.3 V) failed, because linear
+  pieces of about T/200 read a sine about 1e-4 low. The cases now allow 1e-4 V at f and
+  1e-5 V at 2f, and the exact triangle cases hold the integration itself to 1e-9.
+- `lomeas::harmonics` first refused a fundamental under 1e-6 of the half-range, which let an
+  output at 2f only through on its interpolation leakage. The bound is now a tenth.
+- The first synthetic octet put each added 2f term at an absolute phase, so the common-mode
+  case moved no crossing. Terms are now placed against each output's own phase.
