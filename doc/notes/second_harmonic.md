@@ -164,8 +164,11 @@ goes up there because the buffers' part no longer offsets the mixer's unequal pa
 Removing that part would need a lower filter output impedance at 2f (a larger Cc or a
 lower filter impedance), which costs swing where the swing rows already miss.
 
-The notch is a change to lo_buffer, which is not ours to make here. It has not been run
-through the other rows (rc_trim, lo_off, device_voltage, third_harmonic, the mismatch row),
-so it needs those before it lands. The ring-down with the LO off should be checked in
-particular, because the notch adds a common-mode resonance to a node that the cross pair
-sees.
+The ring-down with the LO off holds. The `lo_off` deck of `signoff sim ... lo_off --corner
+fast` (build/h2/lo_off_fast), rerun with the notch, reads 4.25e-8 against 4.29e-8 mV pk-pk,
+and with the kicks turned to common mode the buffer outputs keep 3.12e-7 mV pk-pk of common
+mode at 45 to 50 ns with and without it.
+
+The notch is a change to lo_buffer, which is not ours to make here. It has been run only as
+above, not through rc_trim, device_voltage, third_harmonic, the mismatch row or the other
+corners, so it needs those before it lands.
