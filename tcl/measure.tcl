@@ -14,6 +14,11 @@ proc lomeas::check_waveform {times values} {
     if {[llength $times] < 2} {
         error "waveform has fewer than two points"
     }
+    foreach time $times value $values {
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "waveform point ($time, $value) is not a number"
+        }
+    }
 }
 
 proc lomeas::crossings {times values direction t0} {

@@ -256,6 +256,9 @@ test fourier-fine-pieces {the same triangle on 2000 points a period, where the s
 test fourier-outside {a window beyond the run fails} -body {
     lomeas::fourier {0 1 2} {1 2 1} 0.5 1 3
 } -returnCodes error -match glob -result {*outside the run}
+test fourier-unequal {a waveform shorter than its time grid fails} -body {
+    lomeas::fourier {0 1 2} {1 2} 0.5 0 2
+} -returnCodes error -result {waveform has 2 values on 3 time points}
 test fourier-frequency {a frequency that is not a positive number fails} -body {
     lomeas::fourier {0 1 2} {1 2 1} -1 0 2
 } -returnCodes error -match glob -result {frequency must be*}
@@ -310,7 +313,7 @@ test harmonics-garbled {a value that is not a number fails} -body {
     set outputs [synthetic $even]
     lset outputs 4 end-5 0.9x
     lomeas::harmonics $grid $outputs $period
-} -returnCodes error -match glob -result {*"0.9x"*}
+} -returnCodes error -match glob -result {waveform point (*, 0.9x) is not a number}
 test harmonics-missing {seven outputs fail} -body {
     lomeas::harmonics $grid [lrange [synthetic $even] 0 6] $period
 } -returnCodes error -result {expected eight outputs, got 7}
@@ -369,6 +372,14 @@ test single-flat {a flat output fails} -body {
 test single-short-run {a window longer than the run fails} -body {
     lomeas::single_ended $grid [synthetic $even] $period 13
 } -returnCodes error -result {run is shorter than 13 periods}
+test single-missing {seven outputs fail} -body {
+    lomeas::single_ended $grid [lrange [synthetic $even] 0 6] $period
+} -returnCodes error -result {expected eight outputs, got 7}
+test single-garbled {a value that is not a number fails} -body {
+    set outputs [synthetic $even]
+    lset outputs 7 100 abc
+    lomeas::single_ended $grid $outputs $period
+} -returnCodes error -match glob -result {waveform point (*, abc) is not a number}
 test single-unequal {a waveform shorter than the time grid fails} -body {
     set outputs [synthetic $even]
     lset outputs 0 [lrange [lindex $outputs 0] 0 end-1]

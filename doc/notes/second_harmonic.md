@@ -105,7 +105,10 @@ capacitors start from another charge and have not settled by the measured window
 The mixer's part is not always equal on the eight outputs. At slow_cold and 2.5 GHz the same
 fixture gives 2.48, 2.74, 1.82 and 1.70 % per pair, the larger share on the o1 and o3 type,
 and the buffers' part (11.7 and 9.8 mV at the tanks) mostly evens it out, to 2.93 to 3.33 %
-in the bench. We have not found what sets that split.
+in the bench. We have not found what sets that split. The filter's output impedance at 2f
+does not explain it: a quiescent .ac that drives 1 mA at 2f into both bases of every pair,
+each pair at its own 2f phase, reads 288 and 291 ohm at pairs 0 and 1 against 303 and 301 ohm
+at pairs 2 and 3 (slow_cold, 5.0 GHz), the larger on the pairs that carry less.
 
 The buffers' part is what moves the single-ended steps at fast_hot. It has one phase on all
 four outputs of a filter, so against each output's own fundamental its phase turns by

@@ -24,7 +24,8 @@ at each base and in common mode per pair from `lomeas::fourier`, a Fourier integ
 exact on the linear pieces between ngspice's time points. Both share the window, count and
 step checks of `lomeas::octet`, and the figures are defined in the second-harmonic note.
 `lomeas::harmonics` refuses a flat output and an output or pair whose fundamental is under a
-tenth of its half-range, because a ratio to it would mean nothing.
+tenth of its half-range, because a ratio to it would mean nothing. Every procedure refuses a
+waveform with a point that is not a number.
 
 `lomeas::power` expects the current out of the supply as positive, so a bench that saves
 `i(vdd)` negates it first.
