@@ -48,12 +48,14 @@ schematic buffers and bias, after trim, on commit 9decf12:
 | `phase_err_se_deg` | 4.767 deg | 1.006 deg | 2.098 deg |
 | single-ended steps OUT0 to OUT1, ..., OUT7 to OUT0 | 46.39 46.63 46.79 40.23 46.33 46.37 46.86 40.40 | 44.77 46.01 44.91 44.33 44.72 45.67 45.00 44.60 | 45.59 45.90 45.65 42.90 45.52 45.41 45.77 43.26 |
 
-The same runs at slow_cold read 3.36 % and 0.87 deg at 2.5 GHz and 2.34 % and 1.14 deg at
-3.0 GHz (`--corner slow_cold --at flo=2.5e9,3.0e9`, build/h2/lo_slow_cold), and at ss_bcs
-3.31 % and 2.47 deg, then 1.43 % and 1.02 deg (build/h2/lo_ss_bcs), as `h2_out_pct` and
-`phase_err_se_deg`. The schematic with its estimates (`--schematic`, build/h2/sch_fast_hot_2500
-and build/h2/sch_tt_2750) shows the same split, 0.18 to 0.40 % against 3.50 to 3.88 % at
-fast_hot and 2.5 GHz with 4.67 deg single-ended, so the layout is not its cause.
+The same bench, on the same commit, reads 3.36 % and 0.87 deg at slow_cold and 2.5 GHz and
+2.34 % and 1.14 deg at 3.0 GHz (`--corner slow_cold --at flo=2.5e9,3.0e9`,
+build/h2/lo_slow_cold), and at ss_bcs 3.31 % and 2.47 deg, then 1.43 % and 1.02 deg
+(build/h2/lo_ss_bcs), as `h2_out_pct` and `phase_err_se_deg`. On commit 1eb6cd3 it reads the
+same figures at fast_hot and 2.5 GHz (build/h2/final_fast_hot_2500). The schematic with its
+estimates (`--schematic`, build/h2/sch_fast_hot_2500 and build/h2/sch_tt_2750) shows the same
+split, 0.18 to 0.40 % against 3.50 to 3.88 % at fast_hot and 2.5 GHz with 4.67 deg
+single-ended, so the layout is not its cause.
 
 ## Where it comes from
 
@@ -171,6 +173,10 @@ The ring-down with the LO off holds. The `lo_off` deck of `signoff sim ... lo_of
 fast` (build/h2/lo_off_fast), rerun with the notch, reads 4.25e-8 against 4.29e-8 mV pk-pk,
 and with the kicks turned to common mode the buffer outputs keep 3.12e-7 mV pk-pk of common
 mode at 45 to 50 ns with and without it.
+
+The peaks of AP to BN move by at most 11 mV in the runs of the table (10 mV lower at
+fast_hot, 2.5 GHz, 7 mV higher at slow_cold, 2.5 GHz). The device-voltage row, whose worst
+is 1.605 V against 1.65 V at ff_wcs, should be rerun with the notch because of this.
 
 The notch is a change to lo_buffer, which is not ours to make here. It has been run only as
 above, not through rc_trim, device_voltage, third_harmonic, the mismatch row or the other
