@@ -16,9 +16,9 @@ timing.
 | `h2_out_pct` | \|V(2f)\| / \|V(f)\| of v(OUTk) in %, the largest of the eight outputs. |
 | `h2_cm_pct` | For pair k, \|V(2f)\| of (v(OUTk) + v(OUTk+4))/2 against the pair's single-ended fundamental \|V(f)\| of (v(OUTk) - v(OUTk+4))/2, in %, the largest of the four pairs. |
 
-V(nf) is the complex amplitude over the same ten whole periods, 2/T times the integral of
-v exp(-j 2 pi n f t), taken exactly on the linear pieces between ngspice's time points
-(`lomeas::fourier`). The bench prints the eight single-ended steps, the eight per-output
+V(nf) is the complex amplitude over the same window of ten whole periods, 2/T times the
+integral of v exp(-j 2 pi n f t) over the window's length T, taken exactly on the linear
+pieces between ngspice's time points (`lomeas::fourier`). The bench prints the eight single-ended steps, the eight per-output
 values and the four per-pair values on its `steps_se:`, `h2_out:` and `h2_cm:` lines.
 
 ## Results on the extraction
@@ -51,7 +51,9 @@ schematic buffers and bias, after trim, on commit 9decf12:
 The same bench, on the same commit, reads 3.36 % and 0.87 deg at slow_cold and 2.5 GHz and
 2.34 % and 1.14 deg at 3.0 GHz (`--corner slow_cold --at flo=2.5e9,3.0e9`,
 build/h2/lo_slow_cold), and at ss_bcs 3.31 % and 2.47 deg, then 1.43 % and 1.02 deg
-(build/h2/lo_ss_bcs), as `h2_out_pct` and `phase_err_se_deg`. On commit 1eb6cd3 it reads the
+(build/h2/lo_ss_bcs), as `h2_out_pct` and `phase_err_se_deg`. On commit bfa97e3 it reads
+3.44 % and 2.63 deg at ff_wcs and 2.5 GHz and 1.97 % and 0.50 deg at 3.0 GHz
+(build/h2/lo_ff_wcs), the largest harmonic of these runs. On commit 1eb6cd3 it reads the
 same figures at fast_hot and 2.5 GHz (build/h2/final_fast_hot_2500). The schematic with its
 estimates (`--schematic`, build/h2/sch_fast_hot_2500 and build/h2/sch_tt_2750) shows the same
 split, 0.18 to 0.40 % against 3.50 to 3.88 % at fast_hot and 2.5 GHz with 4.67 deg
@@ -152,9 +154,11 @@ The runs below apply it to the buffer text in each run's netlist and rerun the b
 | slow_cold, 3.0 GHz | 2.342 to 2.145 | 1.142 to 0.696 | 0.711 to 0.733 | 234.4 to 235.6 |
 | ss_bcs, 2.5 GHz | 3.308 to 1.618 | 2.466 to 2.652 | 1.902 to 1.938 | 234.9 to 235.5 |
 | ss_bcs, 3.0 GHz | 1.432 to 1.531 | 1.025 to 1.144 | 0.489 to 0.496 | 202.0 to 202.8 |
+| ff_wcs, 2.5 GHz | 3.445 to 1.498 | 2.625 to 1.290 | 0.445 to 0.481 | 355.5 to 353.1 |
+| ff_wcs, 3.0 GHz | 1.970 to 1.691 | 0.505 to 0.711 | 0.578 to 0.592 | 262.8 to 264.0 |
 
 The tanks' common-mode 2f falls 4.8 times at fast_hot, 2.5 GHz (9.85 to 2.04 mV on path A)
-and 8.9 times at tt (2.42 to 0.27 mV), and the worst of these cases goes from 3.36 to 2.73 %
+and 8.9 times at tt (2.42 to 0.27 mV), and the worst of these cases goes from 3.44 to 2.73 %
 and from 4.77 to 3.65 deg. The supply current does not change (8.649 mA at fast_hot), and the
 third harmonic at AP - AN and BP - BN moves from 0.60 and 0.68 % to 0.64 and 0.74 % at
 fast_hot, 2.5 GHz. The cost is one lumped inductor per buffer, outside the
@@ -174,8 +178,9 @@ fast` (build/h2/lo_off_fast), rerun with the notch, reads 4.25e-8 against 4.29e-
 and with the kicks turned to common mode the buffer outputs keep 3.12e-7 mV pk-pk of common
 mode at 45 to 50 ns with and without it.
 
-The peaks of AP to BN move by at most 11 mV in the runs of the table (10 mV lower at
-fast_hot, 2.5 GHz, 7 mV higher at slow_cold, 2.5 GHz). The device-voltage row, whose worst
+The peaks of AP to BN move by at most 11 mV where both runs saved them (fast_hot and
+slow_cold at 2.5 GHz, tt at 2.75 GHz), about 10 mV lower at fast_hot and 7 mV higher at
+slow_cold. The device-voltage row, whose worst
 is 1.605 V against 1.65 V at ff_wcs, should be rerun with the notch because of this.
 
 The notch is a change to lo_buffer, which is not ours to make here. It has been run only as
