@@ -95,9 +95,8 @@ OUT2, OUT6 (filter A) and OUT3, OUT7 (filter B).
 
 The second source is the mixer load itself (the specification's switching pair on an ideal
 0.5 mA tail). Each pair's emitter follows the higher base, so the bases draw current at 2f
-from the filter's output impedance. We drove the filter inputs by
-ideal sines at the tanks' amplitude and phase and without 2f, a study fixture that replaces
-the buffers. Each pair then carries 0.82 to 0.89 % in common mode at fast_hot and 2.5 GHz
+from the filter's output impedance. We drove the filter inputs by ideal sines at the tanks'
+amplitude and phase and without 2f, a study fixture that replaces the buffers. Each pair then carries 0.82 to 0.89 % in common mode at fast_hot and 2.5 GHz
 and 1.29 to 1.49 % at tt and 2.75 GHz, its phase close to twice its own pair's phase. The
 same fixture with the tanks' common-mode 2f added gives back the bench's 0.149, 0.302, 2.661
 and 2.998 % per pair, so the two parts add linearly. At fast_hot and 2.5 GHz the buffers'
@@ -118,8 +117,9 @@ The buffers' part is what moves the single-ended steps at fast_hot. It has one p
 four outputs of a filter, so against each output's own fundamental its phase turns by
 180 degrees from OUT0 to OUT2. For example, 3 % of 2f in phase with cos(2wt) moves OUT0's
 crossing early by 1.7 degrees and OUT2's late by the same amount, and it moves OUT0 and OUT4
-alike, which the pair difference cancels. The mixer's part follows each pair's phase, so it moves every
-crossing alike where it is equal on the outputs, and moves the steps only by its inequality.
+alike, which the pair difference cancels. The mixer's part follows each pair's phase, so it
+moves every crossing alike where it is equal on the outputs, and moves the steps only by its
+inequality.
 
 ## What removes it
 
@@ -161,17 +161,19 @@ The tanks' common-mode 2f falls 4.8 times at fast_hot, 2.5 GHz (9.85 to 2.04 mV 
 and 8.9 times at tt (2.42 to 0.27 mV), and the worst of these cases goes from 3.44 to 2.73 %
 and from 4.77 to 3.65 deg. The supply current does not change (8.649 mA at fast_hot), and the
 third harmonic at AP - AN and BP - BN moves from 0.60 and 0.68 % to 0.64 and 0.74 % at
-fast_hot, 2.5 GHz. The cost is one lumped inductor per buffer, outside the
-core like the load inductors, 126 um^2 more MIM per buffer, and 0.09 deg of pair-timed phase
-error at fast_hot, 2.5 GHz, out of the 0.2 deg that is left there. Inductors of 1.8 and
+fast_hot, 2.5 GHz. The cost is one lumped inductor per buffer, outside the core like the
+load inductors, 126 um^2 more MIM per buffer, and 0.09 deg of pair-timed phase error at
+fast_hot, 2.5 GHz, out of the 0.2 deg that is left there. The swing moves by -2.4 to
++1.2 mV, and gains 0.3 to 0.8 mV at 3.0 GHz, where the swing rows miss. Inductors of 1.8 and
 2.2 nH read 1.26 and 1.16 % at fast_hot, 2.5 GHz and 1.05 and 1.19 % at 3.0 GHz, so the
 value is not critical.
 
 What remains is mostly the mixer's own 2f. At slow_cold, 2.5 GHz the notch leaves 2.54,
 2.70, 1.84 and 1.83 % per pair, close to the ideal-drive fixture, and the single-ended error
 goes up there because the buffers' part no longer offsets the mixer's unequal part.
-Removing that part would need a lower filter output impedance at 2f (a larger Cc or a
-lower filter impedance), which costs swing where the swing rows already miss.
+Lowering the mixer's part would need less impedance at the bases at 2f (about 290 ohm now),
+such as a larger Cc or a lower filter impedance, which costs swing where the swing rows
+already miss. This was not run.
 
 The ring-down with the LO off holds. The `lo_off` deck of `signoff sim ... lo_off --corner
 fast` (build/h2/lo_off_fast), rerun with the notch, reads 4.25e-8 against 4.29e-8 mV pk-pk,
@@ -180,8 +182,8 @@ mode at 45 to 50 ns with and without it.
 
 The peaks of AP to BN move by at most 11 mV where both runs saved them (fast_hot and
 slow_cold at 2.5 GHz, tt at 2.75 GHz), about 10 mV lower at fast_hot and 7 mV higher at
-slow_cold. The device-voltage row, whose worst
-is 1.605 V against 1.65 V at ff_wcs, should be rerun with the notch because of this.
+slow_cold. The device-voltage row, whose worst is 1.605 V against 1.65 V at ff_wcs, should
+be rerun with the notch because of this.
 
 The notch is a change to lo_buffer, which is not ours to make here. It has been run only as
 above, not through rc_trim, device_voltage, third_harmonic, the mismatch row or the other
