@@ -164,7 +164,7 @@ third harmonic at AP - AN and BP - BN moves from 0.60 and 0.68 % to 0.64 and 0.7
 fast_hot, 2.5 GHz. The cost is one lumped inductor per buffer, outside the core like the
 load inductors, 126 um^2 more MIM per buffer, and 0.09 deg of pair-timed phase error at
 fast_hot, 2.5 GHz, out of the 0.2 deg that is left there. The swing moves by -2.4 to
-+1.2 mV, and gains 0.3 to 0.8 mV at 3.0 GHz, where the swing rows miss. Inductors of 1.8 and
++1.2 mV, and gains 0.3 to 1.2 mV at 3.0 GHz, where the swing rows miss. Inductors of 1.8 and
 2.2 nH read 1.26 and 1.16 % at fast_hot, 2.5 GHz and 1.05 and 1.19 % at 3.0 GHz, so the
 value is not critical.
 
