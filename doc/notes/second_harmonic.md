@@ -133,15 +133,15 @@ on the four outputs of a filter still moves OUT0 and OUT2 in opposite directions
 What works is less 2f at the tank, by a common-mode notch that leaves the differential
 circuit alone. The trap capacitor of each buffer is split into two plates of twice its
 capacitance (9.16 um square, top plates at TRAPP and TRAPN, bottom plates joined at a new
-node TC), and TC goes to VDD through a lumped 2.0 nH inductor with 4.3 ohm (Q of 8 at
-2.75 GHz, like the load). For the differential signal TC is a virtual ground, so the 63 fF
-trap and its zero are unchanged. In common mode the halves of the trap inductor, the two
-plates and the new inductor are series resonant at 1/(2 pi sqrt((L_t/4 + L_c) 4 C_t)) for a
-trap of L_t in all and C_t, which is 5.4 GHz for 6 nH, 63 fF and L_c = 2.0 nH. A quiescent .ac at fast_hot
-with 1.8 nH (currents into AP and AN, in phase and in opposition) reads the same differential
-impedance within 1.5 % from 1 to 11 GHz, takes the common-mode impedance at 5.0 GHz from 225
-to 56 ohm, and puts a new common-mode peak near 8 GHz, where no harmonic of the LO lies in
-common mode.
+node TC), and TC goes to VDD through a lumped 2.0 nH inductor with 4.3 ohm (Q of 8 at 2.75
+GHz, like the load). For the differential signal TC is a virtual ground, so the 63 fF trap
+and its zero are unchanged. In common mode the halves of the trap inductor, the two plates
+and the new inductor are series resonant at 1/(2 pi sqrt((L_t/4 + L_c) 4 C_t)) for a trap of
+L_t in all and C_t, which is 5.4 GHz for 6 nH, 63 fF and L_c = 2.0 nH. A quiescent .ac at
+fast_hot with 1.8 nH (currents into AP and AN, in phase and in opposition) reads the same
+differential impedance within 1.5 % from 1 to 11 GHz, takes the common-mode impedance at 5.0
+GHz from 225 to 56 ohm, and puts a new common-mode peak near 8 GHz, where no harmonic of the
+LO lies in common mode.
 
 The runs below apply it to the buffer text in each run's netlist and rerun the bench's deck
 (build/h2/probe, variant x2_cm_notch_2p0).
