@@ -18,10 +18,11 @@ xppf_b VSS VCM BP BN G0 G1 G2 G3 GB0 GB1 GB2 GB3 OUT1 OUT3 OUT5 OUT7 VKEEP lo_pp
 * VCM at VDD/4 and the keepers' return VKEEP at VDD/2, from four equal segments
 * An off switch node then sits at VDD/2 and keeps above VSS at the largest
 * filter swing, while the switches themselves still see VCM.
-xvcm_1 VDD vcm_1 VSS rppd w=1u l=8u b=0
-xvcm_2 vcm_1 VKEEP VSS rppd w=1u l=8u b=0
-xvcm_3 VKEEP VCM VSS rppd w=1u l=8u b=0
-xvcm_4 VCM VSS VSS rppd w=1u l=8u b=0
+* 40 um segments draw 29 uA at 1.2 V, which leaves the power for the buffer tails
+xvcm_1 VDD vcm_1 VSS rppd w=1u l=40u b=0
+xvcm_2 vcm_1 VKEEP VSS rppd w=1u l=40u b=0
+xvcm_3 VKEEP VCM VSS rppd w=1u l=40u b=0
+xvcm_4 VCM VSS VSS rppd w=1u l=40u b=0
 
 * decoupling
 xdecouple_vcm VCM VSS cap_cmim w=36.46u l=36.46u

@@ -6,56 +6,59 @@
 xin_p OUTN INP TAIL VSS sg13_lv_nmos w=44u l=0.13u ng=22 as=7.2p ad=7.2p ps=15.2u pd=11.2u
 xin_n OUTP INN TAIL VSS sg13_lv_nmos w=44u l=0.13u ng=22 as=7.2p ad=7.2p ps=15.2u pd=11.2u
 
-* 3.05 mA tail, 61 times IBIAS
-xtail TAIL NBIAS VSS VSS sg13_lv_nmos w=244u l=0.26u ng=122 as=42.1p ad=41.5p ps=124u pd=122u
+* 3.475 mA tail, 139 fingers of 25 uA
+* The power left at tt goes here, since the pair is gm-limited at ss, 125 C.
+xtail TAIL NBIAS VSS VSS sg13_lv_nmos w=278u l=0.26u ng=139 as=48.0p ad=47.3p ps=141u pd=139u
 
 * Cgd neutralization, each gate to the output in phase with it
 xneut_p INP OUTP cap_cmim w=3.54u l=3.54u
 xneut_n INN OUTN cap_cmim w=3.54u l=3.54u
 
 * cross-coupled pair, degenerated, one 0.8 mA tail for both sides
-* Each 0.7 um rppd holds the small-signal -G to 46 % of the tank's loss at
-* fast (an .ac of the buffer admittance at resonance), so the buffer never
-* oscillates alone. At full swing the pair switches completely, so its current
+* At 6 um the pair needs less VGS, so XTC sits higher and the off device sees
+* less voltage. Each 0.9 um rppd then holds the small-signal -G to 46 % of the
+* tank's loss at fast (an .ac of the buffer admittance at resonance), so the
+* buffer never oscillates alone. At full swing the pair switches completely, so its current
 * adds to the output whatever its gm. At ss, 125 C and 1.08 V the tails sit
 * below saturation at the operating point and pass about 0.7 mA, which the
 * swing there does not follow.
-xcross_p OUTN OUTP XTP VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=7.4u pd=3.7u
-xcross_n OUTP OUTN XTN VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=7.4u pd=3.7u
-xdegen_p XTP XTC VSS rppd w=1u l=0.7u b=0
-xdegen_n XTN XTC VSS rppd w=1u l=0.7u b=0
+xcross_p OUTN OUTP XTP VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=10.1u pd=5.02u
+xcross_n OUTP OUTN XTN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=10.1u pd=5.02u
+xdegen_p XTP XTC VSS rppd w=1u l=0.9u b=0
+xdegen_n XTN XTC VSS rppd w=1u l=0.9u b=0
 
 * The off device's source sits at XTC, so its drain-source voltage is the top of
 * the swing less XTC. With 0.5 pF on XTC the node holds its mean instead of
 * dipping with the low output, which keeps that voltage under the 1.65 V rating
 * cold at 1.32 V. The capacitor sees common mode only and leaves -G alone.
-* Longer halves or a larger tail would lower -G or raise the swing, but each
-* raises that voltage: 18 tail fingers with 0.7 um halves read 1.647 V.
+* Longer halves or a larger cross tail would lower -G or raise the swing, but
+* each raises that voltage.
 xctail XTC VSS cap_cmim w=18.3u l=18.3u
 xtailx_p XTC NBIASX VSS VSS sg13_lv_nmos w=32u l=0.26u ng=16 as=6.40p ad=5.51p ps=18.6u pd=16u
 xtailx_n XTC NBIASX VSS VSS sg13_lv_nmos w=32u l=0.26u ng=16 as=6.40p ad=5.51p ps=18.6u pd=16u
 
 * shunt-peaking inductors, series R for Q = 8 at 2.75 GHz
-lpeak_p VDD LP 10.1n
-rloss_p LP OUTP 21.81
-lpeak_n VDD LN 10.1n
-rloss_n LN OUTN 21.81
+* 10.5 nH balances the swing at 2.5 and 3.0 GHz at ss_bcs and at fast_hot
+* with 1.08 V, where it is lowest.
+lpeak_p VDD LP 10.5n
+rloss_p LP OUTP 22.68
+lpeak_n VDD LN 10.5n
+rloss_n LN OUTN 22.68
 
-* third-harmonic trap across the outputs, series resonant at 8.2 GHz
+* third-harmonic trap across the outputs, series resonant at 8.1 GHz
 * The filters turn a third harmonic by 90 degrees where a quarter-period delay
 * needs 270, so it moves the zero crossings of OUT0 and OUT2 apart. The trap
 * holds it under 1 % at the buffer output from 2.5 to 3.0 GHz at every corner.
-* Its 63 fF is kept large against the capacitance across the tank, because the
-* trap's inductor and that capacitance resonate above the zero, and that pole
-* must stay clear of the 9 GHz harmonic at 3.0 GHz. One symmetric 6 nH inductor
-* opened at its centre for the capacitor, Q = 8 at 2.75 GHz like the load.
-* At 63 rather than 60 fF the zero sits nearer 7.5 GHz, the harmonic at
-* 2.5 GHz, where the phase error is largest at fast_hot.
-ltrap_p OUTP TP 3n
-rtrap_p TP TRAPP 6.48
-xtrap TRAPP TRAPN cap_cmim w=6.48u l=6.48u
-rtrap_n TRAPN TN 6.48
-ltrap_n TN OUTN 3n
+* The trap's inductor and the capacitance across the tank resonate above the
+* zero, and that pole must stay clear of the 9 GHz harmonic at 3.0 GHz, so the
+* capacitor is kept large against the tank. 56 fF rather than 64 fF gives the
+* tank less load at the fundamental. One symmetric 6.84 nH inductor opened at
+* its centre for the capacitor, Q = 8 at 2.75 GHz like the load.
+ltrap_p OUTP TP 3.42n
+rtrap_p TP TRAPP 7.39
+xtrap TRAPP TRAPN cap_cmim w=6.06u l=6.06u
+rtrap_n TRAPN TN 7.39
+ltrap_n TN OUTN 3.42n
 
 * wiring, estimated
 * The outputs and TRAPN carry the bottom plates of the neutralization and trap capacitors.

@@ -19,11 +19,13 @@ xrhp_n2 rhp_n VB VSS rppd w=2u l=1.5u b=0
 xrhp_n3 HPN VB VSS rppd w=2u l=1.5u b=0
 
 * low-pass branch
-* The 3.2 pF blocking capacitor lets the pins sit at VCM while the buffer gate
-* stays at VB. It is 13 times the shunt MIM (9.5 times with Cin). Its bottom
-* plate faces the pin, where the 50 ohm source swallows it.
-xblock_p LBP LOP cap_cmim w=45.9u l=45.9u
-xblock_n LBN LON cap_cmim w=45.9u l=45.9u
+* The blocking capacitor lets the pins sit at VCM while the buffer gate stays
+* at VB. In series with the shunt capacitance it scales the LP gain without
+* turning its phase. At 2.0 pF (5.5 times the shunt with Cin) it takes 0.55 dB
+* from the LP gate, so that the two gates match at 2.5 GHz, where the HP branch
+* loses most to Cin. Its bottom plate faces the pin.
+xblock_p LBP LOP cap_cmim w=36.8u l=36.8u
+xblock_n LBN LON cap_cmim w=36.8u l=36.8u
 
 * 76 ohm, three units, so that the shunt MIM outweighs Cin and the two
 * branches follow the capacitor corner alike
