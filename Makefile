@@ -26,17 +26,17 @@ signoff: layout
 	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
 
-# Main bench at typical, 2.75 GHz
-lo:
-	$(SIM) lo --corner tt --at flo=2.75e9
+# Main bench at typical, 2.75 GHz, on the array drawn afresh
+lo: layout
+	$(SIM) lo --corner tt --at flo=2.75e9 --samples 0
 
-lo-untrimmed:
+lo-untrimmed: layout
 	$(SIM) lo_untrimmed --corner tt --at flo=2.75e9
 
-lo-off:
+lo-off: layout
 	$(SIM) lo_off --corner fast
 
-rc-trim:
+rc-trim: layout
 	$(SIM) rc_trim --corner slow
 
 # Generated inputs and tables
@@ -54,21 +54,21 @@ trim-temperature-sweep: layout
 	tclsh tcl/trim_temperature_sweep.tcl build/trim_temperature/extract/lo_array.spice build/trim_temperature
 
 # Production replica read with 1 ohm in the VSS return
-replica-read:
+replica-read: layout
 	for corner in tt slow fast; do $(SIM) replica_read --corner $$corner --samples 0 || exit 1; done
 
 # Block benches of the design review
-shifter-buffers:
+shifter-buffers: layout
 	$(SIM) shifter_buffers --corner slow
 	$(SIM) shifter_buffers --corner tt
 
-buffer-ppf-loss:
+buffer-ppf-loss: layout
 	$(SIM) buffer_ppf_loss --corner slow_cold
 
-tcap-sweep:
+tcap-sweep: layout
 	for corner in tt slow fast; do $(SIM) tcap_sweep --corner $$corner || exit 1; done
 
-replica-track:
+replica-track: layout
 	for corner in tt slow fast; do $(SIM) replica_track --corner $$corner || exit 1; done
 
 # Trim register: Icarus benches, then the stock OpenROAD flow
@@ -80,7 +80,7 @@ flow:
 	$(SIM) flow --corner tt --samples 0
 
 # Real-number model against the transistors at typical, 2.75 GHz
-model:
+model: layout
 	$(SIM) model --corner tt --at flo=2.75e9
 
 # Model over every code, 2.5 to 3.0 GHz and 1.08 to 1.32 V, typical parameters
