@@ -205,9 +205,9 @@ class Cap:
 class Resistor:
     """One rppd lying along x, heads at the left and right, pins on Metal3 above the heads."""
 
-    def __init__(self, dev, flip=False):
+    def __init__(self, dev, flip=False, parts=1):
         self.device = dev
-        self.rw, self.rl = dev["params"]["w"], dev["params"]["l"]
+        self.rw, self.rl = dev["params"]["w"], snap(dev["params"]["l"] / parts)
         self.w, self.h = self.rl + 1.82, self.rw + 1.8
         a, b = dev["nets"][:2]
         self.left, self.right = (a, b) if flip else (b, a)
@@ -605,11 +605,9 @@ class Tile:
         self.y_b = snap(self.s2.h + 2.0)
         self.y_c = snap(self.y_b + self.s1.h + 1.6)
         couple = devices(re.escape(path) + r"/xcouple_\w")[0]
-        bias = devices(re.escape(path) + r"/xbias_\d")[0]
         self.couple_half = Cap(couple).w / 2
         self.w = snap(max(CORNER + self.s2.w, 0.5 + self.s1.w, self.couple_half + 0.9 + self.r1a.w + self.cc.w) + 0.5)
-        self.y_bias = snap(self.y_c + max(Cap(couple).h, self.cc.h) + 0.4)
-        self.h = snap(self.y_bias + Resistor(bias).h + 0.3)
+        self.h = snap(self.y_c + max(Cap(couple).h, self.cc.h) + 0.3)
         # the spine keeps 2 um from the output capacitor's plate
         self.spine_x = {net: self.w + 2.0 + PITCH * i for i, net in enumerate(SPINE)}
 
@@ -714,22 +712,26 @@ class Tile:
         stack(in_x, in_y, "Metal3", "TopMetal1")
         box("TopMetal1", cap.tm1[2] - 1.0, in_y - 0.82, in_x + 0.82, in_y + 0.82)
         box("TopMetal1", -8.0, self.s1_strap[1], -3.0, cap.tm1[1] + 1.0)
-        # The bias resistor is longer than a branch: it lies along the top of the block from
-        # the input capacitor's corner towards the array's edge, over the neighbour's half.
-        outward = -1 if self.k == 1 else 1
-        unit = Resistor(bias, flip=outward > 0)
-        head = outward * -(self.couple_half - 1.5)
-        left = head - (unit.rl + 1.19) if outward < 0 else head - 0.63
-        bias_pins = unit.draw(left, self.y_bias)
-        net, bx, by = bias_pins["right" if outward < 0 else "left"]
-        stack(bx, by, "Metal3", "TopMetal1")
-        box("TopMetal1", bx - 0.82, cap.tm1[3] - 1.0, bx + 0.82, by + 0.82)
-        net, vx, vy = bias_pins["left" if outward < 0 else "right"]
-        column = outward * vcm_x
+
+        # The bias resistor is folded in four under the input capacitor, whose bottom plate
+        # faces the tank. LVS merges the series parts. VCM enters at the lowest row, and the
+        # top row's n end leaves beside the capacitor, since a stack under it would meet its
+        # bottom plate.
+        parts = [Resistor(bias, parts=4) for _ in range(4)]
+        left = -parts[0].w / 2
+        rows = [part.draw(left, y + 3.2 * r) for r, part in enumerate(parts)]
+        for r in range(3):
+            side = "left" if r % 2 == 0 else "right"
+            vwire("Metal3", rows[r][side][1], rows[r][side][2], rows[r + 1][side][2])
+        net, vx, vy = rows[0]["right"]
         stack(vx, vy, "Metal2", "Metal3")
-        hwire("Metal2", vx, column, vy)
-        box("Via2", column - 0.095, vy - 0.095, column + 0.095, vy + 0.095)
-        vwire("Metal3", column, self.y_c, vy)
+        vwire("Metal2", vx, vy, vcm_y)
+        hwire("Metal2", vx, 11.0, vcm_y)
+        net, bx, by = rows[3]["right"]
+        ex = cap.plate[2] + 2.0
+        hwire("Metal3", bx, ex, by)
+        stack(ex, by, "Metal3", "TopMetal1")
+        box("TopMetal1", cap.tm1[2] - 1.0, by - 0.82, ex + 0.82, by + 0.82)
 
 
 # Shifter half: the blocking capacitor at the outer corner with the pin's bias resistor under
