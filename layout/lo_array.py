@@ -19,6 +19,8 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 PITCH = 0.8
+# spines, trunk and bus
+RAIL, RAIL_W = 0.6, 0.3
 
 
 def fail(message):
@@ -609,7 +611,7 @@ class Tile:
         self.w = snap(max(CORNER + self.s2.w, 0.5 + self.s1.w, self.couple_half + 0.9 + self.r1a.w + self.cc.w) + 0.5)
         self.h = snap(self.y_c + max(Cap(couple).h, self.cc.h) + 0.3)
         # the spine keeps 2 um from the output capacitor's plate
-        self.spine_x = {net: self.w + 2.0 + PITCH * i for i, net in enumerate(SPINE)}
+        self.spine_x = {net: self.w + 2.0 + RAIL * i for i, net in enumerate(SPINE)}
 
     def draw(self):
         s2_at, s1_at = (CORNER, 0.0), (0.5, self.y_b)
@@ -628,7 +630,7 @@ class Tile:
         # the whole height of the branch, so that the lower branches (whose spine goes on to
         # the bus) and the upper ones see the same lines beside their output capacitors
         for net, x in self.spine_x.items():
-            vwire("Metal3", x, 0.0, self.h)
+            vwire("Metal3", x, 0.0, self.h, RAIL_W)
 
         # m: the first stage's bottom plate down to the pinwheel
         plate = s1["fixed"]
@@ -933,15 +935,15 @@ sample = Tile("xppf_a", 1)
 half = ShifterHalf("p")
 TRUNK = SPINE + ["VB"]
 X0 = 0.5
-AXIS = snap(X0 + half.w + 1.0 + PITCH * len(TRUNK) / 2)
+AXIS = snap(X0 + half.w + 1.0 + RAIL * len(TRUNK) / 2)
 # shifted by half a pitch, so that each trunk via meets the mirrored spine's on the same net
-trunk_x = {net: snap(AXIS - PITCH * (len(TRUNK) - 2) / 2 + PITCH * i) for i, net in enumerate(TRUNK)}
+trunk_x = {net: snap(AXIS - RAIL * (len(TRUNK) - 2) / 2 + RAIL * i) for i, net in enumerate(TRUNK)}
 BUS_Y = snap(half.h + 0.8)
-bus_y = {net: BUS_Y + PITCH * i for i, net in enumerate(["VB"] + SPINE)}
+bus_y = {net: BUS_Y + RAIL * i for i, net in enumerate(["VB"] + SPINE)}
 HALF_WIDTH = snap(sample.spine_x[SPINE[-1]] + 0.4)
 # The lower branches' output capacitors keep 4 um from the bus, so that the outputs of the
 # upper and lower branches see the same field.
-CENTRE_Y = snap(BUS_Y + PITCH * len(TRUNK) + 4.0 + sample.h)
+CENTRE_Y = snap(BUS_Y + RAIL * len(TRUNK) + 4.0 + sample.h)
 # filter A's right spine is the trunk itself; B's left spine stays clear to the right of it
 CENTRES = {"xppf_a": trunk_x[SPINE[0]] - sample.spine_x[SPINE[0]]}
 CENTRES["xppf_b"] = CENTRES["xppf_a"] + 2 * HALF_WIDTH + 0.8
@@ -964,7 +966,7 @@ for side, sh in halves.items():
 
 # drivers, divider and decoupling in the middle of the lower row
 left_x = X0 + half.block.w + 1.0
-drivers = draw_drivers(AXIS + PITCH * len(TRUNK) / 2 + 2.5, 1.0, trunk_x)
+drivers = draw_drivers(AXIS + RAIL * len(TRUNK) / 2 + 2.5, 1.0, trunk_x)
 ends = draw_divider(left_x + 4.0, 12.0, trunk_x)
 vx, vy = ends["VDD"]
 dx, dy = drivers["vdd"]
@@ -991,10 +993,10 @@ for cap, net in ((decap_vcm, "VCM"), (decap_vb, "VB")):
 
 # trunk up to the bus, the bus across the array
 for net, x in trunk_x.items():
-    vwire("Metal3", x, 0.25 if net == "VCM" else 1.0, bus_y[net])
+    vwire("Metal3", x, 0.25 if net == "VCM" else 1.0, bus_y[net], RAIL_W)
     box("Via2", x - 0.095, bus_y[net] - 0.095, x + 0.095, bus_y[net] + 0.095)
 for net, y in bus_y.items():
-    hwire("Metal2", X0, 2 * AXIS - X0, y)
+    hwire("Metal2", X0, 2 * AXIS - X0, y, RAIL_W)
 label("VB", "Metal2", X0 + 0.5, bus_y["VB"])
 label("VSS", "Metal3", trunk_x["VSS"], 2.0)
 for net in ("VCM",) + tuple("G%d" % b for b in range(4)) + tuple("GB%d" % b for b in range(4)):
@@ -1010,7 +1012,7 @@ for path, cx in CENTRES.items():
         for sign in (1, -1):
             for net in SPINE:
                 x = sign * tile.spine_x[net]
-                vwire("Metal3", x, -tile.y_c, bus_y[net] - CENTRE_Y)
+                vwire("Metal3", x, -tile.y_c, bus_y[net] - CENTRE_Y, RAIL_W)
                 box("Via2", x - 0.095, bus_y[net] - CENTRE_Y - 0.095, x + 0.095, bus_y[net] - CENTRE_Y + 0.095)
 
 
