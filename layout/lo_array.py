@@ -396,7 +396,7 @@ GAP = 0.35
 
 
 class Trimmed:
-    def __init__(self, path, upper=(), lower=()):
+    def __init__(self, path, upper=(), lower=(), lane=None):
         by = {d["name"].rsplit("/", 1)[1]: d for d in devices(re.escape(path) + r"/x\w+")}
         self.fixed = Cap(by["xfixed"])
         self.upper, self.lower = list(upper), list(lower)
@@ -422,7 +422,9 @@ class Trimmed:
         self.pin2 = snap(self.pin1 + max(depth + 0.45, PITCH * len(HIGH_LINES) + 0.61))
         self.strap_y = self.pin2 + 0.8
         self.z_y = self.pin2 + 1.6
-        fixed_w = max([self.fixed.w] + [x + m.w for m, x in self.upper + self.lower])
+        # lane: the fixed plate is drawn elsewhere, and its column keeps only a lane that wide
+        self.lane = lane
+        fixed_w = lane if lane else max([self.fixed.w] + [x + m.w for m, x in self.upper + self.lower])
         self.widths = [fixed_w]
         for c in self.columns:
             room = [p.w + (1.5 if "apart" in c else 0.3) for p in c["plates"]]
@@ -430,7 +432,7 @@ class Trimmed:
         self.w = sum(self.widths) + GAP * len(self.columns) + sum(c.get("apart", 0) for c in self.columns)
         self.fixed_y = max(0.0, self.strap_y + 0.3 - self.fixed.h)
         tops = [self.pin2 - 0.45 + p.h - 0.6 for c in self.columns if "apart" not in c for p in c["plates"]]
-        self.top_plate = snap(max(tops + [self.fixed_y + self.fixed.h - 0.6]))
+        self.top_plate = snap(max(tops + ([] if lane else [self.fixed_y + self.fixed.h - 0.6])))
         self.h = self.top_plate + 0.5
 
     def line_y(self, net, upper):
@@ -460,8 +462,9 @@ class Trimmed:
         # fixed column: the plate's top edge level with the switch strap
         fixed_w = self.widths[0]
         fx = (fixed_w - self.fixed.w) / 2
-        self.fixed.draw(fx, self.fixed_y)
-        out["fixed"] = self.fixed.plate
+        if not self.lane:
+            self.fixed.draw(fx, self.fixed_y)
+            out["fixed"] = self.fixed.plate
         for row, pin_y in ((self.upper, self.pin2), (self.lower, self.pin1)):
             for m, x in row:
                 pins = m.draw(x, pin_y - (m.h - 0.45))
@@ -472,7 +475,7 @@ class Trimmed:
 
         # bit columns
         x = fixed_w + GAP
-        joined = [self.fixed]
+        joined = [] if self.lane else [self.fixed]
         side_pins, z_pins = [], []
         line_start = x
         for column, width in zip(self.columns, self.widths[1:]):
@@ -532,7 +535,7 @@ class Trimmed:
                 vwire("Metal3", px, py, self.strap_y)
             else:
                 stack(px, self.strap_y, "Metal3", "Metal5")
-        sx = fx + self.fixed.w - 0.6
+        sx = 1.0 if self.lane else fx + self.fixed.w - 0.6
         stack(sx, self.strap_y, "Metal3", "Metal5")
         out["side_start"] = (sx, self.strap_y)
         hwire("Metal3", sx, max(xs), self.strap_y)
@@ -552,7 +555,7 @@ class Trimmed:
             box("TopMetal1", far.tm1[0], min(far.tm1[1], self.z_y - 0.82), lx + 0.82, max(far.tm1[3], self.z_y + 0.82))
 
         # top strap over the joined plates
-        left = min(p.tm1[0] for p in joined)
+        left = 0.58 if self.lane else min(p.tm1[0] for p in joined)
         right = max(p.tm1[2] for p in joined)
         box("TopMetal1", left, self.top_plate - 1.62, right, self.top_plate + 0.02)
         for p in joined:
@@ -744,10 +747,11 @@ class Tile:
 class ShifterHalf:
     def __init__(self, side):
         self.side = side
-        self.hp = Trimmed("xshifter/xhp_" + side)
+        self.hp = Trimmed("xshifter/xhp_" + side, lane=3.0)
+        self.fixed = self.hp.fixed
         self.lp = Trimmed("xshifter/xlp_" + side)
         self.block = Cap(device("xshifter/xblock_" + side))
-        self.pin_bias = Resistor(device("xshifter/xbias_lo" + side), flip=True)
+        self.pin_bias = Resistor(device("xshifter/xbias_lo" + side))
         self.gate_bias = Resistor(device("xshifter/xbias_lp" + side))
         self.hp_units = [Resistor(device("xshifter/xrhp_%s%d" % (side, k)), flip=True) for k in (1, 2, 3)]
         self.lp_units = [Resistor(device("xshifter/xrlp_%s%d" % (side, k)), flip=True) for k in (1, 2, 3)]
@@ -755,6 +759,8 @@ class ShifterHalf:
         self.lp_gate = self.lp.common
         self.lo = self.block.bottom_net
         self.lb = self.block.top_net
+        self.block_x = snap(self.fixed.w + 0.6)
+        self.bottom = snap(self.block_x + self.block.w)
         self.y2 = snap(self.block.h + 0.6)
         self.lp_x = snap(self.hp.w + 0.3)
         self.w = snap(self.lp_x + self.lp.w)
@@ -763,12 +769,16 @@ class ShifterHalf:
         self.h = snap(self.y4 + self.gate_bias.h)
 
     def draw(self, trunk_x):
-        self.block.draw(0, 0)
-        label(self.lb, "TopMetal1", self.block.w / 2, self.block.h / 2)
-        pins = self.pin_bias.draw(1.0, 0.5)
-        net, x, y = pins["left"]
-        stack(x, y, "Metal3", "Metal5")
+        # the high pass's fixed plate and the blocking capacitor, their bottom plates (the pin) joined
+        self.fixed.draw(0, self.block.h - self.fixed.h)
+        self.block.draw(self.block_x, 0)
+        box("Metal5", self.fixed.w - 0.5, 20.0, self.block_x + 0.5, 30.0)
+        label(self.lb, "TopMetal1", self.block_x + self.block.w / 2, self.block.h / 2)
+        pins = self.pin_bias.draw(0.5, 0.5)
         net, x, y = pins["right"]
+        stack(x, y, "Metal3", "Metal5")
+        hwire("Metal5", x, self.block_x + 1.0, y)
+        net, x, y = pins["left"]
         stack(x, y, "Metal2", "Metal3")
         self.vcm_pin = (x, y)
 
@@ -777,9 +787,9 @@ class ShifterHalf:
         with shift(self.lp_x, self.y2):
             lp = self.lp.draw()
 
-        # the pin side of the high pass joins the blocking capacitor's bottom plate
-        fx1, fy1, fx2, fy2 = hp["fixed"]
-        box("Metal5", fx1 + 1.0, self.block.h - 1.0, fx2 - 1.0, self.y2 + fy1 + 1.0)
+        # the high pass's lane: switch side down in Metal5, top plates in TopMetal1
+        vwire("Metal5", 1.0, self.y2 + self.hp.strap_y, self.block.h - 1.0)
+        box("TopMetal1", self.fixed.tm1[0], self.fixed.tm1[3] - 1.0, self.fixed.tm1[0] + 1.64, self.y2 + hp["strap"][3])
 
         # trim lines from the high pass through the low pass's fixed column to the trunk
         for upper, lines in ((True, HIGH_LINES), (False, LOW_LINES)):
@@ -822,11 +832,12 @@ class ShifterHalf:
         for p in heads:
             vwire("Metal3", p["left"][1], p["left"][2], ly)
         hwire("Metal3", lane, max(lx), ly)
-        low = self.block.h - 1.5
+        # lands just above the blocking capacitor, clear of its bottom plate
+        low = self.block.h + 0.9
         stack(lane, ly, "Metal3", "Metal4")
         vwire("Metal4", lane, ly, low)
         stack(lane, low, "Metal4", "TopMetal1")
-        box("TopMetal1", self.block.tm1[2] - 1.0, low - 0.82, lane + 0.82, low + 0.82)
+        box("TopMetal1", lane - 0.82, self.block.tm1[3] - 1.0, lane + 0.82, low + 0.82)
         label(self.lp_gate, "TopMetal1", heads[0]["right"][1], heads[0]["right"][2])
 
         # gate bias resistor along the top, its gate end over the low-pass strap
@@ -844,7 +855,7 @@ class ShifterHalf:
 DRIVER_LINES = ["G0", "G1", "G2", "G3", "GB0", "GB1", "GB2", "GB3"]
 
 
-def draw_drivers(x0, y0, trunk_x):
+def draw_drivers(x0, y0, trunk_x, resume):
     parts = [macro(device("xdriver/x%s%d%s" % (kind, bit, stage))) for bit in range(4) for stage, kind in
              (("a", "n"), ("a", "p"), ("b", "n"), ("b", "p"))]
     pin_y = y0 + 0.4 + PITCH * len(DRIVER_LINES) + 0.4
@@ -866,6 +877,8 @@ def draw_drivers(x0, y0, trunk_x):
         if m.kind == "pmos" and m.device["name"].endswith("b"):
             Tap().draw(x, vss_y)
             x += Tap.w
+            if m.device["name"].endswith("0b"):
+                x = resume
 
     # each trim pin drives both gates of its first inverter, joined in Metal4
     for net, xs in inputs.items():
@@ -876,10 +889,10 @@ def draw_drivers(x0, y0, trunk_x):
     for tx in (x, x0 - Tap.w):
         Tap().draw(tx, vss_y)
     for net, y in line.items():
-        hwire("Metal2", trunk_x[net], x + Tap.w, y)
+        hwire("Metal2", x0 - Tap.w, x + Tap.w, y)
         box("Via2", trunk_x[net] - 0.095, y - 0.095, trunk_x[net] + 0.095, y + 0.095)
     hwire("Metal2", x0 - Tap.w, x + Tap.w, vdd_y)
-    hwire("Metal2", trunk_x["VSS"], x + Tap.w, vss_y)
+    hwire("Metal2", x0 - Tap.w, x + Tap.w, vss_y)
     box("Via2", trunk_x["VSS"] - 0.095, vss_y - 0.095, trunk_x["VSS"] + 0.095, vss_y + 0.095)
     return {"vdd": (x0 - Tap.w, vdd_y), "right": x + Tap.w, "top": vss_y + 0.5}
 
@@ -935,7 +948,10 @@ sample = Tile("xppf_a", 1)
 half = ShifterHalf("p")
 TRUNK = SPINE + ["VB"]
 X0 = 0.5
-AXIS = snap(X0 + half.w + 1.0 + RAIL * len(TRUNK) / 2)
+decap_vcm = Cap(device("xdecouple_vcm"))
+decap_vb = Cap(device("xdecouple_vb"))
+# The decoupling capacitors stand side by side over the trunk, between the halves' lower rows.
+AXIS = snap(X0 + max(half.w + 1.0 + RAIL * len(TRUNK) / 2, half.bottom + (decap_vcm.w + decap_vb.w + 3.0) / 2))
 # shifted by half a pitch, so that each trunk via meets the mirrored spine's on the same net
 trunk_x = {net: snap(AXIS - RAIL * (len(TRUNK) - 2) / 2 + RAIL * i) for i, net in enumerate(TRUNK)}
 BUS_Y = snap(half.h + 0.8)
@@ -955,18 +971,22 @@ halves = {"p": half, "n": ShifterHalf("n")}
 for side, sh in halves.items():
     with within(frames[side]):
         sh.draw(local_trunk[side])
-        label(sh.lo, "Metal5", sh.block.w / 2, 1.0)
+        label(sh.lo, "Metal5", sh.block_x + sh.block.w / 2, 1.0)
         x, y = sh.vcm_pin
         vwire("Metal2", x, y, 0.25)
         hwire("Metal2", x, local_trunk[side]["VCM"], 0.25)
         box("Via2", local_trunk[side]["VCM"] - 0.095, 0.155, local_trunk[side]["VCM"] + 0.095, 0.345)
         for net, px, py in sh.vb_pins:
             vwire("Metal3", px, py, bus_y["VB"])
-            box("Via2", px - 0.095, bus_y["VB"] - 0.095, px + 0.095, bus_y["VB"] + 0.095)
+        # one via where two pins come down side by side
+        hwire("Metal3", min(p[1] for p in sh.vb_pins), max(p[1] for p in sh.vb_pins), bus_y["VB"])
+        box("Via2", sh.vb_pins[0][1] - 0.095, bus_y["VB"] - 0.095, sh.vb_pins[0][1] + 0.095, bus_y["VB"] + 0.095)
 
 # drivers, divider and decoupling in the middle of the lower row
-left_x = X0 + half.block.w + 1.0
-drivers = draw_drivers(AXIS + RAIL * len(TRUNK) / 2 + 2.5, 1.0, trunk_x)
+left_x = X0 + half.bottom + 1.0
+top_y = half.block.h
+bit0 = sum(macro(d).w for d in devices(r"xdriver/x[np]0[ab]")) + Tap.w
+drivers = draw_drivers(min(trunk_x.values()) - 1.0 - bit0, 1.0, trunk_x, max(trunk_x.values()) + 1.0)
 ends = draw_divider(left_x + 4.0, 12.0, trunk_x)
 vx, vy = ends["VDD"]
 dx, dy = drivers["vdd"]
@@ -976,27 +996,27 @@ hwire("Metal4", vx, dx + 1.0, dy)
 stack(dx + 1.0, dy, "Metal2", "Metal4")
 label("VDD", "Metal2", dx + 1.0, dy)
 
-decap_vcm = Cap(device("xdecouple_vcm"))
-decap_vb = Cap(device("xdecouple_vb"))
-top_y = half.block.h
-decap_vcm.draw(min(trunk_x.values()) - 1.2 - decap_vcm.w, top_y - decap_vcm.h)
-decap_vb.draw(trunk_x["VB"] + 1.2, top_y - decap_vb.h)
-for cap, net in ((decap_vcm, "VCM"), (decap_vb, "VB")):
-    ty = cap.tm1[1] + 1.0
-    stack(trunk_x[net], ty, "Metal3", "TopMetal1")
-    box("TopMetal1", min(cap.tm1[0] + 1.0, trunk_x[net] - 0.82), ty - 0.82, max(cap.tm1[2] - 1.0, trunk_x[net] + 0.82), ty + 0.82)
-    # bottom plate to VSS over the trunk
-    vy = cap.tm1[1] + 3.5
-    edge = cap.plate[2] if cap is decap_vcm else cap.plate[0]
-    hwire("Metal5", edge - 0.5 if cap is decap_vcm else edge + 0.5, trunk_x["VSS"], vy)
-    stack(trunk_x["VSS"], vy, "Metal3", "Metal5")
+decap_vcm.draw(left_x, top_y - decap_vcm.h)
+decap_vb.draw(decap_vcm.plate[2] + 1.0, top_y - decap_vb.h)
+box("Metal5", decap_vcm.plate[2] - 0.5, 20.0, decap_vb.plate[0] + 0.5, 26.0)
+# VCM, VSS and VB reach the plates above the row, clear of the bottom plates over the trunk
+x = trunk_x["VCM"]
+stack(x, top_y + 1.4, "Metal3", "TopMetal1")
+box("TopMetal1", x - 0.82, decap_vcm.tm1[3] - 1.0, x + 0.82, top_y + 2.22)
+x = trunk_x["VSS"]
+stack(x, top_y + 1.6, "Metal3", "Metal5")
+box("Metal5", x - 0.31, top_y - 1.0, x + 0.31, top_y + 1.6)
+x, y, edge = trunk_x["VB"], top_y + 5.0, decap_vb.tm1[0]
+stack(x, y, "Metal3", "TopMetal1")
+box("TopMetal1", x - 0.82, y - 0.82, edge + 1.64, y + 0.82)
+box("TopMetal1", edge, decap_vb.tm1[3] - 1.0, edge + 1.64, y + 0.82)
 
 # trunk up to the bus, the bus across the array
 for net, x in trunk_x.items():
     vwire("Metal3", x, 0.25 if net == "VCM" else 1.0, bus_y[net], RAIL_W)
     box("Via2", x - 0.095, bus_y[net] - 0.095, x + 0.095, bus_y[net] + 0.095)
 for net, y in bus_y.items():
-    hwire("Metal2", X0, 2 * AXIS - X0, y, RAIL_W)
+    hwire("Metal2", CENTRES["xppf_a"] - HALF_WIDTH, CENTRES["xppf_b"] + HALF_WIDTH, y, RAIL_W)
 label("VB", "Metal2", X0 + 0.5, bus_y["VB"])
 label("VSS", "Metal3", trunk_x["VSS"], 2.0)
 for net in ("VCM",) + tuple("G%d" % b for b in range(4)) + tuple("GB%d" % b for b in range(4)):
