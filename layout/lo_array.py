@@ -877,7 +877,7 @@ def draw_drivers(x0, y0, trunk_x, resume):
         if m.kind == "pmos" and m.device["name"].endswith("b"):
             Tap().draw(x, vss_y)
             x += Tap.w
-            if m.device["name"].endswith("0b"):
+            if m.device["name"].endswith("1b"):
                 x = resume
 
     # each trim pin drives both gates of its first inverter, joined in Metal4
@@ -897,17 +897,21 @@ def draw_drivers(x0, y0, trunk_x, resume):
     return {"vdd": (x0 - Tap.w, vdd_y), "right": x + Tap.w, "top": vss_y + 0.5}
 
 
-def draw_divider(x0, y0, trunk_x):
-    """The four segments folded in two rows: VDD to VKEEP above, VKEEP to VSS below and back."""
+def draw_divider(x0, y0, gap, trunk_x):
+    """The four segments folded in two rows, VDD to VKEEP above and back to VSS below, with a
+    gap for the trunk between the two columns, which Metal4 crosses."""
     units = chain([Resistor(d) for d in devices(r"xvcm_\d")], "VDD")
     step = units[0].h + 0.6
-    heads = [units[0].draw(x0, y0 + step), units[1].draw(x0 + units[0].w, y0 + step)]
+    x1 = x0 + units[0].w + gap
+    heads = [units[0].draw(x0, y0 + step), units[1].draw(x1, y0 + step)]
     for unit in units[2:]:
         unit.left, unit.right = unit.right, unit.left
-    heads += [units[2].draw(x0 + units[0].w, y0), units[3].draw(x0, y0)]
-    hwire("Metal3", heads[0]["right"][1], heads[1]["left"][1], heads[0]["right"][2])
+    heads += [units[2].draw(x1, y0), units[3].draw(x0, y0)]
+    for a, b in ((heads[0]["right"], heads[1]["left"]), (heads[3]["right"], heads[2]["left"])):
+        stack(a[1], a[2], "Metal3", "Metal4")
+        stack(b[1], b[2], "Metal3", "Metal4")
+        hwire("Metal4", a[1], b[1], a[2])
     vwire("Metal3", heads[1]["right"][1], heads[1]["right"][2], heads[2]["right"][2])
-    hwire("Metal3", heads[3]["right"][1], heads[2]["left"][1], heads[2]["left"][2])
     ends, done = {}, set()
     for h in heads:
         for net, px, py in h.values():
@@ -985,9 +989,12 @@ for side, sh in halves.items():
 # drivers, divider and decoupling in the middle of the lower row
 left_x = X0 + half.bottom + 1.0
 top_y = half.block.h
-bit0 = sum(macro(d).w for d in devices(r"xdriver/x[np]0[ab]")) + Tap.w
-drivers = draw_drivers(min(trunk_x.values()) - 1.0 - bit0, 1.0, trunk_x, max(trunk_x.values()) + 1.0)
-ends = draw_divider(left_x + 4.0, 12.0, trunk_x)
+# Drivers and divider sit about the axis, so that both blocking capacitors have the same
+# amount of them underneath.
+bits = sum(macro(d).w for d in devices(r"xdriver/x[np][01][ab]")) + 2 * Tap.w
+drivers = draw_drivers(min(trunk_x.values()) - 1.0 - bits, 1.0, trunk_x, max(trunk_x.values()) + 1.0)
+gap = max(trunk_x.values()) - min(trunk_x.values()) + 2.0
+ends = draw_divider((min(trunk_x.values()) + max(trunk_x.values()) - gap) / 2 - Resistor(device("xvcm_1")).w, 12.0, gap, trunk_x)
 vx, vy = ends["VDD"]
 dx, dy = drivers["vdd"]
 stack(vx, vy, "Metal3", "Metal4")
