@@ -1043,42 +1043,43 @@ for path, cx in CENTRES.items():
                 box("Via2", x - 0.095, bus_y[net] - CENTRE_Y - 0.095, x + 0.095, bus_y[net] - CENTRE_Y + 0.095)
 
 
-# Replica: eight units in a column beside each blocking capacitor, RREP at the p side's top
-def draw_replica():
-    names = ["xrep_%d" % k for k in range(1, 9)]
-    units = [Resistor(device(n), flip=True) for n in names]
-    heads = []
-    for k, unit in enumerate(units):
-        x = left_x if k < 4 else 2 * AXIS - left_x - unit.w
-        y = top_y - 4.2 * (k % 4 + 1)
-        heads.append(unit.draw(x, y))
-    return heads
-
-
-heads = draw_replica()
-label("RREP", "Metal3", heads[0]["left"][1], heads[0]["left"][2])
-for k, (a, b) in enumerate(zip(heads, heads[1:])):
-    net, ax, ay = a["right"]
-    net, bx, by = b["left"]
-    if k == 3:
-        # across the middle in Metal4, round the outside of the second column to its top
-        low, high, side = ay - 4.4, by + 0.8, bx + 3.4
-        stack(ax, ay, "Metal3", "Metal4")
-        stack(bx, by, "Metal3", "Metal4")
-        vwire("Metal4", ax, ay, low)
-        hwire("Metal4", ax, side, low)
-        vwire("Metal4", side, low, high)
-        hwire("Metal4", bx, side, high)
-        vwire("Metal4", bx, by, high)
-        continue
-    vwire("Metal3", ax, ay, by + 0.8)
-    hwire("Metal3", ax, bx, by + 0.8)
-    vwire("Metal3", bx, by, by + 0.8)
-net, x, y = heads[-1]["right"]
-stack(x, y, "Metal2", "Metal3")
-vwire("Metal2", x, y, y - 1.0)
-hwire("Metal2", x, trunk_x["VSS"], y - 1.0)
-box("Via2", trunk_x["VSS"] - 0.095, y - 1.095, trunk_x["VSS"] + 0.095, y - 0.905)
+# Replica: four units under the input capacitor of n1 in each filter, beside the folded bias
+# resistor, RREP in filter A and VSS in filter B. Both inner ends rise beside the capacitor to a
+# Metal4 jumper along the array's top edge, and filter B's VSS end reaches its VSS spine on a
+# second track. The risers stay out of the capacitor's outline, where they would load the tank.
+edge = CENTRE_Y + sample.h + 0.6
+inner = {}
+for path, names, flip in (("xppf_a", (1, 2, 3, 4), True), ("xppf_b", (8, 7, 6, 5), False)):
+    trans = pya.DTrans(0, False, CENTRES[path], CENTRE_Y)
+    if path == "xppf_b":
+        trans = trans * pya.DTrans(pya.DTrans.M90)
+    with within(trans):
+        units = [Resistor(device("xrep_%d" % k), flip=flip) for k in names]
+        x = -sum(u.w for u in units) / 2
+        pins = []
+        for unit in units:
+            pins.append(unit.draw(x, sample.y_c + 13.0))
+            x += unit.w
+        join([p for u in pins for p in u.values()])
+        net, x, y = pins[-1]["right"]
+        rise = sample.couple_half + 1.1
+        hwire("Metal3", x, rise, y)
+        stack(rise, y, "Metal3", "Metal4")
+        vwire("Metal4", rise, y, sample.h + 0.6)
+        inner[path] = (trans * pya.DPoint(rise, 0)).x
+        # RREP takes the same track as VSS, so that both filters carry the same wiring
+        net, x, y = pins[0]["left"]
+        spine = sample.spine_x["VSS"]
+        hwire("Metal3", x, -rise, y)
+        stack(-rise, y, "Metal3", "Metal4")
+        vwire("Metal4", -rise, y, sample.h + 1.4)
+        hwire("Metal4", -rise, spine, sample.h + 1.4)
+        if net == "RREP":
+            label("RREP", "Metal3", x, y)
+            continue
+        vwire("Metal3", spine, sample.h, sample.h + 1.4, RAIL_W)
+        stack(spine, sample.h + 1.4, "Metal3", "Metal4")
+hwire("Metal4", inner["xppf_a"], inner["xppf_b"], edge)
 
 
 # Labels: pins for the ports, text for the inner nets that benches probe. An inner net
