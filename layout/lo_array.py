@@ -1,4 +1,5 @@
 # Draws lo_array from the netlists in cells/ with the kit's PCells and writes build/layout/lo_array.gds
+import contextlib
 import os
 import re
 import sys
@@ -34,60 +35,44 @@ def snap(value):
 
 # Netlist
 
-def read_subcircuits(path, found=None):
-    found = {} if found is None else found
-    lines = []
-    for line in open(path).read().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+def read_subcircuits(path, found):
+    text = re.sub(r"\n\+", " ", open(path).read())
     current = None
-    for line in lines:
-        words = line.split()
+    for words in (line.split() for line in text.splitlines()):
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".include":
-            read_subcircuits(os.path.join(os.path.dirname(path), words[1].strip("\"'")), found)
+            read_subcircuits(os.path.join(os.path.dirname(path), words[1]), found)
         elif keyword == ".subckt":
-            current = {"ports": words[2:], "lines": []}
-            found[words[1]] = current
+            current = found[words[1]] = {"ports": words[2:], "lines": []}
         elif keyword == ".ends":
             current = None
-        elif current is not None:
+        elif current is not None and keyword.startswith("x"):
             current["lines"].append(words)
     return found
 
 
 def value(text):
-    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-    match = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
-    number, suffix = float(match.group(1)), match.group(2).lower()
-    return number * scale.get(suffix[:1], 1e6) if suffix else number
+    number, suffix = re.match(r"([0-9.eE+-]+)([a-zA-Z]?)", text).groups()
+    return float(number) * {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}[suffix.lower()]
 
 
-def flatten(subcircuits, name, prefix="", nets=None):
-    nets = nets or {}
-    devices = []
+def flatten(subcircuits, name, prefix="", nets={}):
+    found = []
     for words in subcircuits[name]["lines"]:
-        if not words[0].lower().startswith("x"):
-            continue
-        positional = [w for w in words[1:] if "=" not in w]
-        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-        model = positional[-1]
-        local = [nets.get(n, prefix + n) for n in positional[:-1]]
+        *pins, model = [w for w in words[1:] if "=" not in w]
+        pins = [nets.get(n, prefix + n) for n in pins]
         path = prefix + words[0]
         if model in subcircuits:
-            ports = subcircuits[model]["ports"]
-            devices += flatten(subcircuits, model, path + "/", dict(zip(ports, local)))
+            found += flatten(subcircuits, model, path + "/", dict(zip(subcircuits[model]["ports"], pins)))
         else:
-            devices.append({"name": path, "model": model, "nets": local,
-                            "params": {k: value(v) for k, v in params.items()}})
-    return devices
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            found.append({"name": path, "model": model, "nets": pins, "params": {k: value(v) for k, v in params.items()}})
+    return found
 
 
-subcircuits = read_subcircuits(os.path.join(CELLS, "lo_array.spice"))
+subcircuits = read_subcircuits(os.path.join(CELLS, "lo_array.spice"), {})
 PORTS = subcircuits["lo_array"]["ports"]
 DEVICES = {d["name"]: d for d in flatten(subcircuits, "lo_array")}
 USED = set()
@@ -116,19 +101,15 @@ labels = []
 pcells = {}
 
 
-class within:
-    def __init__(self, trans):
-        self.trans = trans
-
-    def __enter__(self):
-        frame.insert(0, frame[0] * self.trans)
-
-    def __exit__(self, *args):
-        frame.pop(0)
+@contextlib.contextmanager
+def within(trans):
+    frame.insert(0, frame[0] * trans)
+    yield
+    frame.pop(0)
 
 
-def shift(x, y, rotation=0, mirror=False):
-    return within(pya.DTrans(rotation, mirror, snap(x), snap(y)))
+def shift(x, y):
+    return within(pya.DTrans(snap(x), snap(y)))
 
 
 def box(layer, x1, y1, x2, y2):
@@ -198,10 +179,8 @@ class Cap:
         cx, cy = mx + self.cw / 2, my + self.cl / 2
         half_w, half_l = max(self.cw / 2 + 0.02, 0.82), max(self.cl / 2 + 0.02, 0.82)
         self.tm1 = (cx - half_w, cy - half_l, cx + half_w, cy + half_l)
-        self.mim = (mx, my, mx + self.cw, my + self.cl)
         self.plate = (x, y, x + self.w, y + self.h)
         box("TopMetal1", *self.tm1)
-        return {}
 
 
 class Resistor:
@@ -329,7 +308,6 @@ class Tap:
         place(pcell_cell("ptap1", {}), x + 0.31, y + 0.31)
         box("Metal1", x + 0.45, y + 0.4, x + 0.95, y + 1.0)
         box("Via1", x + 0.605, line_y - 0.095, x + 0.795, line_y + 0.095)
-        return {}
 
 
 def chain(units, start):
@@ -371,10 +349,6 @@ def join(pins, skip=()):
 
 
 def macro(dev):
-    if dev["model"] == "cap_cmim":
-        return Cap(dev)
-    if dev["model"] == "rppd":
-        return Resistor(dev)
     return Keeper(dev) if dev["params"]["l"] > 1.0 else Mos(dev)
 
 
@@ -537,7 +511,6 @@ class Trimmed:
                 stack(px, self.strap_y, "Metal3", "Metal5")
         sx = 1.0 if self.lane else fx + self.fixed.w - 0.6
         stack(sx, self.strap_y, "Metal3", "Metal5")
-        out["side_start"] = (sx, self.strap_y)
         hwire("Metal3", sx, max(xs), self.strap_y)
         out["side"] = (max(xs), self.strap_y)
 
@@ -576,14 +549,8 @@ FRAMES = [pya.DTrans(0, False, 0, 0), pya.DTrans(pya.DTrans.M90), pya.DTrans(2, 
 
 
 def branch_nets(path, k):
-    group = [n for n in DEVICES if re.fullmatch(re.escape(path) + r"/xr1_%d\w+" % k, n)]
-    c1 = DEVICES["%s/xc1_%d/xfixed" % (path, k)]["nets"]
-    c2 = DEVICES["%s/xc2_%d/xfixed" % (path, k)]["nets"]
-    outside = set(net for name, d in DEVICES.items() if name not in group for net in d["nets"])
-    ends = set(net for name in group for net in DEVICES[name]["nets"][:2] if net in outside and net != c1[1])
-    if len(ends) != 1:
-        fail("%s branch %d: stage one does not run from one input to m" % (path, k))
-    return {"in": ends.pop(), "m": c1[1], "o": c2[1], "in_prev": c1[0], "m_prev": c2[0]}
+    c1, c2 = (DEVICES["%s/xc%d_%d/xfixed" % (path, stage, k)]["nets"] for stage in (1, 2))
+    return {"in": DEVICES["%s/xr1_%da" % (path, k)]["nets"][0], "m": c1[1], "o": c2[1], "in_prev": c1[0], "m_prev": c2[0]}
 
 
 class Tile:
@@ -654,10 +621,9 @@ class Tile:
         for row, group, at in ((upper, self.s1, s1_at), (lower, self.s1, s1_at), (high, self.s2, s2_at)):
             with shift(*at):
                 join([p for u in row for p in u.values()], skip=[group.side])
-        if high:
-            net, x, y = lower[-1]["right"]
-            vwire("Metal3", s2_at[0] + high[0]["left"][1], s2_at[1] + high[0]["left"][2], s1_at[1] + y)
-        first = upper[0]["left"] if upper else lower[0]["left"]
+        net, x, y = lower[-1]["right"]
+        vwire("Metal3", s2_at[0] + high[0]["left"][1], s2_at[1] + high[0]["left"][2], s1_at[1] + y)
+        first = upper[0]["left"]
         self.s1_head = (s1_at[0] + first[1], s1_at[1] + first[2])
         self.o_end = (s2_at[0] + s2["side"][0], s2_at[1] + s2["side"][1])
         self.s1_strap = [v + s1_at[i % 2] for i, v in enumerate(s1["strap"])]
@@ -894,7 +860,7 @@ def draw_drivers(x0, y0, trunk_x, resume):
     hwire("Metal2", x0 - Tap.w, x + Tap.w, vdd_y)
     hwire("Metal2", x0 - Tap.w, x + Tap.w, vss_y)
     box("Via2", trunk_x["VSS"] - 0.095, vss_y - 0.095, trunk_x["VSS"] + 0.095, vss_y + 0.095)
-    return {"vdd": (x0 - Tap.w, vdd_y), "right": x + Tap.w, "top": vss_y + 0.5}
+    return x0 - Tap.w, vdd_y
 
 
 def draw_divider(x0, y0, gap, trunk_x):
@@ -996,7 +962,7 @@ drivers = draw_drivers(min(trunk_x.values()) - 1.0 - bits, 1.0, trunk_x, max(tru
 gap = max(trunk_x.values()) - min(trunk_x.values()) + 2.0
 ends = draw_divider((min(trunk_x.values()) + max(trunk_x.values()) - gap) / 2 - Resistor(device("xvcm_1")).w, 12.0, gap, trunk_x)
 vx, vy = ends["VDD"]
-dx, dy = drivers["vdd"]
+dx, dy = drivers
 stack(vx, vy, "Metal3", "Metal4")
 vwire("Metal4", vx, vy, dy)
 hwire("Metal4", vx, dx + 1.0, dy)
