@@ -2,17 +2,20 @@
 
 `layout/lo_array.py` draws lo_array with the kit's KLayout PCells (cmim, rppd, nmos, pmos,
 ptap1, ntap1) from an explicit floorplan. Every position is plain arithmetic on the device
-sizes, which the script reads from the netlists in `cells/`, so a size change redraws without
-an edit. `make layout` writes `build/layout/lo_array.gds` (`LO_ARRAY_GDS` names another file),
-and `make layout-png` writes `doc/lo_array_layout.png` through `layout/plot_layout.py`.
+sizes, which the script reads from the netlists in `cells/`, so a change of capacitor or MOS
+size redraws without an edit. `make layout` writes `build/layout/lo_array.gds` (`LO_ARRAY_GDS`
+names another file), and `make layout-png` writes `doc/lo_array_layout.png` through
+`layout/plot_layout.py`.
 
 ## Floorplan
 
 The two filters sit side by side at the top, filter B the mirror image of filter A. The shifter
-fills the lower part, its n half the mirror image of its p half about the array's axis, with
-the trim drivers, the VCM divider and the two decoupling capacitors between the blocking
-capacitors. A bus band of twelve Metal2 lines (VB, the trim lines, VKEEP, VSS and VCM) runs
-between the shifter and the filters.
+fills the lower part, its n half the mirror image of its p half about the array's axis. Between
+the halves the two decoupling capacitors stand side by side over the trunk, with the trim
+drivers and the VCM divider under them. A bus band of twelve Metal2 lines (VB, the trim lines,
+VKEEP, VSS and VCM) runs between the shifter and the filters. The bus, the trunk and the
+filters' spines use a 0.6 um pitch with 0.3 um lines, while the lines inside the trimmed
+capacitors keep 0.8 um.
 
 ### Trimmed capacitor
 
@@ -23,7 +26,8 @@ into it, and the keeper's drain joins that riser in Metal4. The fixed plate stan
 resistor units whose heads meet its bottom plate. A Metal3 strap under the plates joins the
 switch sources to the fixed bottom plate, and a TopMetal1 strap along the top joins the top
 plates. In lo_tcap_ppf2 the LSB's far plate (z0) sits in its own column with its keeper and
-hold device, 2 um clear of the strap.
+hold device, 2 um clear of the strap. The shifter's high-pass group leaves its fixed plate out
+and keeps a 3 um lane in its place (see below).
 
 ### Filter branch
 
@@ -35,8 +39,7 @@ wiring and neighbours. From the middle line outwards a branch holds:
 |---|---|
 | A | stage two's trimmed capacitor (top plates m of the previous branch, bottom plates o), the last units of stage two under its fixed plate |
 | B | stage one's trimmed capacitor (top plates: the previous branch's input, bottom plates m), the inner units of stage one and the first units of stage two under its fixed plate |
-| C | the output capacitor (Cc), the first unit of stage one, and in branches 1 and 3 half of the input capacitor |
-| top | the input bias resistor of branch 1 or 3 |
+| C | the output capacitor (Cc), the first unit of stage one, and in branches 1 and 3 half of the input capacitor with the bias resistor and, under n1's capacitor, half of the replica |
 
 The trim lines of both bands end on a spine of eleven Metal3 columns beside the branch.
 
@@ -50,131 +53,162 @@ between branches 1 and 2, so its top plate lands on branch 1's first unit and on
 stage-one strap directly. The one of n3 is its R180 image between branches 3 and 4. The
 branches with VCM inputs take VCM from a Metal2 line at the top of band B.
 
-The bias resistor of each input is longer than a branch is wide. It lies along the top of the
-block from the input capacitor's corner towards the array's outer edge, over the neighbouring
-branch.
+The 76 um bias resistor of each input is drawn as four 19 um rppd in series, folded in four
+rows under its input capacitor, whose bottom plate faces the tank. LVS merges the four parts
+into one resistor of the schematic's length. VCM enters at the lowest row from the band's VCM
+line, and the top row's n end leaves beside the capacitor, because a via stack under the
+capacitor would meet its bottom plate.
+
+### Replica
+
+The eight replica units lie in two rows of four, one under the input capacitor of n1 in each
+filter, above the folded bias resistor and a few um from the first unit of stage one. RREP
+enters at filter A's outer end and VSS at filter B's, where a second Metal4 track along the top
+edge reaches filter B's VSS spine. Filter A's RREP runs along the same track without the via,
+so both filters carry the same wiring. The inner ends leave the capacitor's outline in Metal3
+and rise beside it to a Metal4 jumper along the array's top edge, which joins the two halves.
+Risers under the capacitor coupled 1.4 fF to AP and BP, so they were moved out.
 
 ### Shifter half
 
-The blocking capacitor stands at the outer corner with the pin's bias resistor under it. The
-high-pass and low-pass trimmed capacitors sit side by side above it, the high-pass fixed
-plate's bottom (the pin) joined to the blocking capacitor's bottom plate in Metal5. Above them
-a row holds the high-pass return units and the low-pass units, and the top row the gate bias
-resistor. The gate nodes (HPP, HPN, LPP, LPN) are TopMetal1 straps with short TopMetal1
-drops to the resistor heads and never run beside a trim line. LBP and LBN reach the blocking
-capacitor's top plate by a Metal4 lane between the two trimmed capacitors. The trim lines of
-both groups run straight through to the trunk at the axis.
+The high-pass fixed plate stands at the outer corner and the blocking capacitor beside it, top
+edges level, their Metal5 bottom plates (the pin) joined. The pin's bias resistor lies under
+the fixed plate. Above the two, the high-pass bits and the low-pass trimmed capacitor sit side
+by side. The high-pass group's lane at its outer edge carries the switch side down to the fixed
+plate in Metal5 and the top plates down in TopMetal1. Above the groups a row holds the
+high-pass return units and the low-pass units, and the top row the gate bias resistor. The gate
+nodes (HPP, HPN, LPP, LPN) are TopMetal1 straps with short TopMetal1 drops to the resistor heads
+and never run beside a trim line. LBP and LBN come down a Metal4 lane between the two groups and
+land on the blocking capacitor's top plate just above its Metal5 edge. The trim lines of both
+groups run straight through to the trunk at the axis.
 
-### Middle, trunk and replica
+### Middle and trunk
 
 The trunk is filter A's right spine carried down to the drivers, so every trunk via meets the
-spine's on the same net. Filter B's left spine stays clear to the right of it. The drivers
-(two inverters a bit, a substrate tie after each bit) and the VCM divider (its four segments
-folded in two rows) sit under the decoupling capacitors. The eight replica units stand in two
-columns of four beside the blocking capacitors, RREP at the top of the p side and VSS at the
-end of the n side, joined across the middle by a Metal4 jumper.
+spine's on the same net. Filter B's left spine stays clear to the right of it. The decoupling
+capacitors stand over the trunk. VCM and VB reach their top plates through stacks just above
+the row, and VSS reaches the bottom plates there too, so no stack passes through a plate. The
+drivers (two inverters a bit, a substrate tie after each bit) are split about the trunk, bits 0
+and 1 to the left and bits 2 and 3 to the right. The VCM divider's two columns stand either
+side of the trunk, joined across it in Metal4. Both sit about the axis, so the two blocking
+capacitors have the same amount of them underneath.
 
 ## Figures
 
-All figures below come from a copy of commit f9f2093 (this script, f4e88ee, with the cells of
-that commit): `make layout`, then `signoff run signoff/lo_array.toml --out
-build/layout_work/final_run`, and `signoff sim signoff/pawoctetlo.toml lo --corner tt --at
-flo=2.75e9 --samples 0 --out build/layout_work/final_lo_tt` on the extraction.
+All figures below come from commit 491854a's script (same GDS as 6a107c4), drawn with
+`LO_ARRAY_GDS=build/layout2/lo_array.gds klayout -zz -r layout/lo_array.py` and checked by
+`signoff run build/layout2/lo_array.toml --out build/layout2/final`, a copy of
+`signoff/lo_array.toml` whose layout is that GDS. The fault was run through a copy whose build
+draws into the same file (`build/layout2/final_fault`). The capacitance of the shifter nodes is
+summed from `build/layout2/final/netlists/lo_array.spice`.
 
 | figure | value |
 |---|---|
-| lo_array | 234.1 x 203.5 um, 47644 um^2 (the old drawing: 276.7 x 272.5 um, 75390 um^2) |
-| branch tile | 41.0 x 60.7 um, filter block 102.8 x 121.4 um |
-| shifter half | 106.6 x 67.5 um |
+| lo_array | 198.8 x 196.1 um, 38985 um^2 (the previous floorplan: 234.1 x 203.5 um, 47644 um^2) |
+| branch tile | 41.0 x 57.5 um, filter block 98.8 x 115.0 um |
+| shifter half | 87.9 x 67.4 um |
 | DRC (the kit's deck), LVS, extraction | pass |
-| planted fault `replica_jumper_missing` | caught by LVS |
-| largest filter node (`node_caps.filter_node_ff`) | 19.04 fF (row: at most 10) |
-| widest spread in a stage (`node_caps.branch_spread_ff`) | 0.092 fF (row: at most 0.5) |
+| planted fault `replica_jumper_missing` | caught by LVS (two rppd ends left open) |
+| largest filter node (`node_caps.filter_node_ff`) | 19.05 fF (row: at most 10) |
+| widest spread in a stage (`node_caps.branch_spread_ff`) | 0.137 fF (row: at most 0.5) |
+| LOP, LON | 50.3, 48.6 fF (previous floorplan 45.4, 47.8 fF) |
+| AP, AN (and BP, BN) | 14.5, 12.6 fF |
+| HPP, HPN / LPP, LPN / LBP, LBN | 17.3, 17.3 / 14.5, 14.6 / 17.1, 16.7 fF |
+| layout/lo_array.py | 1075 lines |
 
 Extracted capacitance on every filter node (`benches/node_caps.tcl` on the extraction, coupling
-to other nets included). Filter B repeats filter A to the printed digit.
+to other nets included):
 
 | node | A (fF) | B (fF) |
 |---|---|---|
-| n1, n3 | 14.41, 14.41 | 14.41, 14.41 |
-| m1, m2, m3, m4 | 19.00, 19.04, 19.00, 19.04 | 19.00, 19.04, 19.00, 19.04 |
-| o1, o2, o3, o4 | 16.13, 16.04, 16.13, 16.04 | 16.13, 16.04, 16.13, 16.04 |
-| OUT0, OUT2, OUT4, OUT6 / OUT1, OUT3, OUT5, OUT7 | 8.71, 8.69, 8.73, 8.71 | 8.71, 8.69, 8.73, 8.71 |
+| n1, n3 | 14.99, 14.94 | 14.99, 14.94 |
+| m1, m2, m3, m4 | 19.00, 19.05, 19.00, 19.05 | 19.00, 19.05, 19.00, 19.05 |
+| o1, o2, o3, o4 | 16.17, 16.04, 16.17, 16.04 | 16.17, 16.04, 16.17, 16.04 |
+| OUT0, OUT2, OUT4, OUT6 / OUT1, OUT3, OUT5, OUT7 | 8.77, 8.68, 8.73, 8.71 | 8.77, 8.68, 8.73, 8.71 |
 
-More than half of each node is coupling. On m1, 7.74 fF go to VSS and 11.26 fF to other nets,
-most of it the fringe of its own plates (to VCM, o2 and the switch nodes), about 1.4 fF to
-the switch gate lines inside the switches, and 0.97 fF to m2 along the pinwheel. The shifter's
-gate nodes carry 15.15 fF (HPP, HPN) and 14.49 and 14.51 fF (LPP, LPN), LBP and LBN 17.75 and
-17.96 fF, from the same extraction.
+The m and o nodes are where they were on the previous floorplan, since bands A and B did not
+change. The n nodes rose by 0.6 fF with the bias resistor and the replica under their input
+capacitors. On m1, 7.7 fF go to VSS, 1.1 fF each to VCM (its own top plates) and to its own
+largest bit node, 1.0 fF each to m2 along the pinwheel and to o2 (the next branch's stage-two
+capacitor, whose top plates m1 is), and 1.9 fF to the trim gate lines. An estimate from the
+shapes of the m1 net alone (the kit's Magic area and perimeter coefficients to substrate, so
+without the coupling) gives 3.2 fF for the next branch's top plates and their TopMetal1 strap
+(about 22 um long), 2.9 fF for the stage-one fixed plate's bottom with the 18 um Metal5 lead
+to the pinwheel, 3.4 fF for the Metal1 of the four switch sources and three resistor heads,
+1.6 fF for the Metal3 switch strap and 0.9 fF for the Metal4 jumper. The output nodes are
+mostly the Cc bottom plates (about 6 fF of their 8.7 fF). Closing the row needs a new
+trimmed capacitor (plates clustered round the fixed plate with the switches led to them,
+straps a few um long), which this round did not attempt.
 
-rc_trim on the same run (the capacitors are still centred on the old drawing):
+HPP and HPN rose from 15.2 to 17.3 fF with the high-pass lane, and AP and BP carry 2.0 fF more
+than AN and BN, from the replica rows under their capacitors and the riser tracks along the top
+edge. LOP carries 1.7 fF more than LON, mostly the divider's VDD lead (1.5 fF) against the
+VKEEP heads at LON's side (1.0 fF).
 
-| corner | code | tau_err_pct | HP | LP | A1, B1 | A2, B2 (ps) |
-|---|---|---|---|---|---|---|
-| tt | 7 | 3.522 | 136.10 | 23.24 | 64.60 | 54.23 |
-| slow | 3 | 4.577 | 136.93 | 22.90 | 64.67 | 53.84 |
-| fast | 12 | 3.991 | 136.70 | 23.95 | 64.89 | 55.33 |
+rc_trim on the same run reads 3.49 % at tt (code 7), 4.48 % at slow (code 3) and 3.96 % at fast
+(code 12), with the fixed capacitors still centred on an earlier drawing. At tt the shifter
+reads 136.7 and 23.3 ps, stage one of both filters 64.6 ps and stage two 54.2 ps, against
+139.6, 24.0, 62.4 and 54.0 ps.
 
-Against 139.6, 24.0, 62.4 and 54.0 ps, stage one of both filters reads 3.5 to 4.0 % long at
-every corner, the shifter's low pass 3.2 % short at tt and 4.6 % at slow, and its high pass
-2 to 2.5 % short, which is the fixed capacitors' centring.
-
-The `lo` bench at tt, 2.75 GHz on this extraction reads 0.927 deg of adjacent-phase error,
-0.416 dB of amplitude imbalance, 397.6 mV of swing and 9.83 mW (380.3 mV and 0.759 deg at
-1.08 V). No other corner was run on it.
+Not run on this drawing: the `lo` bench and every other row of `signoff/pawoctetlo.toml`,
+because that configuration reads `build/layout/lo_array.gds`, which this round did not write.
 
 ## Failures met
 
-Traps of the old drawing that the new script still has to respect:
+Traps of earlier drawings that the script still has to respect:
 
 - TopMetal1 of small cmim PCells is narrower than 1.64 um (TM1.a) and stops short of the MIM
   edge (MIM.e). One TopMetal1 rectangle covers each whole MIM, at least 1.64 um wide.
 - Rows lay more than 20 um from a substrate tie (LU.b). A trimmed capacitor wider than 30 um
   gets a tie column after its largest bit, and the drivers a tie after each bit.
 - The LSB of lo_tcap_ppf2 must stay at 1.30 um^2 or more (MIM.f).
+- Adjacent top plates keep 0.5 um between their Metal5 rings, so the MIMs are 1.7 um apart and
+  the TopMetal1 fingers leave no notch under 1.64 um (TM1.b).
+- A keeper's Metal4 riser joins the switch drain's stack in Metal4, not a Via4 of its own
+  beside it (M4.b, V4.b).
+- The far plate's switch-side via sits at the plate's outer edge, clear of the z0 risers below.
+- The low-pass group's switch sources also reach the VSS line, or its fixed plate is an island.
+- The drivers alternate NMOS and PMOS, so no two wells stand 0.45 um apart (NW.b, NBL.b), and
+  their Metal2 lines run the row's whole length (M2.c1, V2.c1).
+- The trunk is filter A's spine itself. Interleaved with filter B's spine it shorted G0 to VCM.
+- A unit placed from a fixed offset landed in a grown capacitor's bottom plate. Units are
+  placed from the capacitor's size.
+- Every spine runs the branch's whole height, 2 um from the output capacitor, or the outputs
+  of the upper and lower branches differ by 0.55 fF.
 
-Met while drawing this floorplan, each found by `signoff run` on a private copy of
-`signoff/lo_array.toml` (build/layout_work/run):
+Met in this round, each found by `signoff run` on the private copy (build/layout2/run3 to run9):
 
-- The top plates' TopMetal1 fingers left notches under 1.64 um where two MIMs stood 1.6 um
-  apart (TM1.b). Adjacent plates now keep 0.5 um between their Metal5 rings, so the MIMs are
-  1.7 um apart.
-- A keeper's Metal4 riser ended on its own Via4 beside the switch drain's stack, 0.11 um away
-  (M4.b, V4.b). The riser now joins the drain's stack in Metal4.
-- The far plate's switch-side via sat over a z0 riser of the keepers below and shorted z0 to
-  o (LVS: a capacitor with both plates on o). The via moved to the plate's outer edge.
-- The low-pass group's switch sources and fixed plate (VSS) formed an island with no path to
-  the VSS lines (LVS: VSS lacks two bottom plates). Its switch sources now also reach the line.
-- Two PMOS of the drivers stood side by side with their wells 0.45 um apart (NW.b, NBL.b). The
-  drivers alternate NMOS and PMOS, and a PMOS is 2.3 um wider for its well tap.
-- The drivers' Metal2 lines ended at the row's start, so most gate and drain vias hung in the
-  air (M2.c1, V2.c1). The lines now run the row's whole length.
-- The trunk and filter B's mirrored spine interleaved, so columns of different nets came within
-  0.2 um and shorted G0 to VCM and two G lines in LVS. The trunk is now filter A's spine itself.
-- The VB stack of its decoupling capacitor met that capacitor's own VSS tab (VSS shorted to VB)
-  and the divider's VDD lead ran down through the VSS head under it (VDD shorted to VSS). The
-  tab moved up and the VDD lead runs in Metal4.
-- When the input capacitor grew from 20 to 25.8 um, the first stage-one unit stayed where it
-  was and its input head's stack landed inside the capacitor's bottom plate (LVS: AP with an
-  rppd end). The unit is now placed from the capacitor's size.
-- The bias resistor's drop to the input capacitor overlapped the plate's TopMetal1 by 0.74 um,
-  which left a neck (TM1.a). The drop now lies wholly over the plate.
-- The replica's jumper between its two columns ran down through the second column's own heads
-  (LVS: the replica 6 um long instead of 12). It now goes round the column's outside in Metal4.
-- The spines of the lower branches ran on past their output capacitors to the bus while those
-  of the upper branches stopped short, which gave OUT2 and OUT4 0.55 fF more than OUT0 and
-  OUT6 (branch spread 0.58 fF). Every spine now runs the branch's whole height, 2 um from the
-  output capacitor (0.09 fF).
+- Once the shifter was narrower than the filters, the bus ended inside filter A's left spine
+  and short of filter B's right one. The outer spine vias hung off the bus (V2.c1) and a VCM
+  piece of filter B was cut off (LVS: VCM and the G lines split). The bus now spans the
+  filters' outer spines.
+- The high-pass lane's TopMetal1 started 0.38 um outside the fixed plate's TopMetal1 and left
+  a sliver (TM1.a). The lane is now aligned with the plate's edge and 3 um wide, which keeps
+  1.86 um from the first bit's TopMetal1.
+- With the high-pass group moved, the two VB pins of a half came down 0.2 um apart onto the
+  bus (V2.b). They are joined in Metal3 and share one via.
+- The divider centred on the axis put its middle heads on the trunk and shorted VSS, VCM, VKEEP
+  and G0 (LVS). Its two columns now stand either side of the trunk, joined in Metal4.
+- The replica's risers first ran under the input capacitor to the top edge and added 1.4 fF
+  to AP and BP. They now leave the capacitor's outline in Metal3 and rise beside it.
+
+## Attempts that did not work
+
+- Centring the divider on the axis as one block (above) shorted the trunk.
+- Replica risers under the input capacitor (above) loaded the tank side.
+- The filter nodes were not reduced: the m1 estimate above shows no part larger than about
+  3 fF, and each change that fits the present trimmed capacitor (a Metal5 strap for the top
+  plates, top-aligned bit plates) saves well under 1 fF.
+- The script was shortened only by its netlist reader and dead returns (1101 to 1075 lines),
+  checked by an XOR of the GDS before and after. Most of its length is the trimmed capacitor,
+  the branch and the shifter half, which a shorter form would have to redraw.
 
 ## Open
 
-- The filter nodes carry 14.4 to 19.0 fF against the 10 fF of the architecture's budget. The
-  straps that join each trimmed capacitor's top plates and switch sides span the whole group
-  (about 25 um), and the m leads to the pinwheel add about 2 fF. A closer cluster of plates
-  with the devices beside them is the next step.
-- The array is 47644 um^2 against 40000 um^2. The shifter sets the width: each half holds the
-  high-pass and low-pass groups side by side (57 and 45 um wide).
-- rc_trim misses by the capacitors' centring (table above), which the cells carry.
-- The replica stands beside the blocking capacitors, not among the filter resistors.
-- The input bias resistors (76 um) reach 14 um past the filter blocks' outer edges.
-- The script has 1077 lines, about 80 % of the old one's 1359.
+- The filter nodes carry 14.9 to 19.1 fF against the 10 fF of the architecture's budget. The
+  next step is a compact trimmed capacitor (above).
+- HPP and HPN carry 2.1 fF more than before, AP and BP 2.0 fF more than AN and BN, and LOP
+  1.7 fF more than LON.
+- rc_trim misses by the capacitors' centring, which the cells carry.
+- The script has 1075 lines against the aim of 700.
+- The `lo` bench has not been run on this drawing.
