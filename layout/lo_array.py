@@ -407,6 +407,10 @@ class Trimmed:
         self.fixed_y = max(0.0, self.strap_y + 0.3 - self.fixed.h)
         tops = [self.pin2 - 0.45 + p.h - 0.6 for c in self.columns if "apart" not in c for p in c["plates"]]
         self.top_plate = snap(max(tops + ([] if lane else [self.fixed_y + self.fixed.h - 0.6])))
+        # Plates hang from the top strap, so that no top plate reaches up to it through the air.
+        # A fixed plate over a lower row stays down, where its bottom plate meets those units.
+        if not self.lower:
+            self.fixed_y = snap(self.top_plate - self.fixed.h + 0.6)
         self.h = self.top_plate + 0.5
 
     def line_y(self, net, upper):
@@ -467,7 +471,7 @@ class Trimmed:
                 px = x + (width - plate.w) / 2
                 if "apart" in column:
                     px = x
-                py = self.pin2 - 0.45
+                py = self.pin2 - 0.45 if "apart" in column else self.top_plate - plate.h + 0.6
                 plate.draw(px, py)
                 if "apart" not in column:
                     joined.append(plate)
@@ -476,8 +480,9 @@ class Trimmed:
                     # the switch drain rises into the plate, the keeper's joins it in Metal4
                     (dx,) = [p["d"][1] for p in pins["upper"] if p["d"][0] == net]
                     stack(dx, self.pin2, "Metal3", "Metal5")
-                    if not px + 0.2 <= dx <= px + plate.w - 0.2:
-                        hwire("Metal5", dx, min(max(dx, px + 0.2), px + plate.w - 0.2), self.pin2)
+                    tx = min(max(dx, px + 0.2), px + plate.w - 0.2)
+                    hwire("Metal5", dx, tx, self.pin2)
+                    vwire("Metal5", tx, self.pin2, max(self.pin2, py + 0.5))
                     for p in pins["lower"]:
                         if p["d"][0] == net:
                             kx = p["d"][1]
