@@ -249,10 +249,16 @@ class Mos:
         box("Metal1", ox + drains[0].left, d_bar - 0.13, ox + drains[-1].right, d_bar + 0.13)
         dx = ox + (drains[0].left + drains[0].right) / 2
         vwire("Metal1", dx, d_bar, pin_y, 0.16)
-        for strip in sources:
-            box("Metal1", ox + strip.left, s_bar - 0.13, ox + strip.right, oy + strip.bottom + 0.05)
-        box("Metal1", ox + sources[0].left, s_bar - 0.13, sx + 0.1, s_bar + 0.13)
-        vwire("Metal1", sx, s_bar, pin_y, 0.2)
+        if self.kind == "nmos" and len(drains) == 1:
+            # One finger: the source rises beside the drain bar, which keeps the switch side short.
+            box("Metal1", ox + sources[0].left, oy + sources[0].top - 0.05, ox + sources[0].right, d_bar + 0.13)
+            box("Metal1", ox + sources[0].left, d_bar - 0.13, sx + 0.1, d_bar + 0.13)
+            vwire("Metal1", sx, d_bar, pin_y, 0.2)
+        else:
+            for strip in sources:
+                box("Metal1", ox + strip.left, s_bar - 0.13, ox + strip.right, oy + strip.bottom + 0.05)
+            box("Metal1", ox + sources[0].left, s_bar - 0.13, sx + 0.1, s_bar + 0.13)
+            vwire("Metal1", sx, s_bar, pin_y, 0.2)
         if self.kind == "pmos":
             # p+ over the strap, and a well tap tied to the source
             box("pSD", ox - 1.05, strap_bottom - 0.1, ox + self.aw + 0.18, oy)
