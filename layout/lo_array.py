@@ -221,6 +221,7 @@ class Mos:
         self.poly_right = max(b.right for b in poly)
         self.strips = sorted(shapes_of(self.cell, "Metal1"), key=lambda b: b.left)
         self.tap = 2.3 if self.kind == "pmos" else 0.0
+        self.swap = False
         self.w = self.aw + 2.4 + self.tap
         self.rise = self.wf + 1.05          # pins above the active's bottom
         self.depth = self.rise + 1.11 + (0.35 if self.kind == "pmos" else 0)   # pins above the lowest shape
@@ -268,6 +269,9 @@ class Mos:
             box("NWell", ox - 1.15, strap_bottom - 0.35, tx + 1.25, oy + self.wf + 0.31)
         for px in (gx, dx, sx):
             stack(px, pin_y, "Metal1", "Metal3")
+        if self.swap and len(drains) > 1:
+            # The filter's switch side takes the short path over the top and the bit the long one.
+            return {"g": (g, gx, pin_y), "d": (d, sx, pin_y), "s": (s, dx, pin_y)}
         return {"g": (g, gx, pin_y), "d": (d, dx, pin_y), "s": (s, sx, pin_y)}
 
 
@@ -382,7 +386,9 @@ class Trimmed:
         self.upper, self.lower = list(upper), list(lower)
         self.columns = []
         for bit in sorted((int(n[4:]) for n in by if re.fullmatch(r"xcap\d", n)), reverse=True):
-            self.columns.append({"plates": [Cap(by["xcap%d" % bit])], "upper": [macro(by["xsw%d" % bit])],
+            switch = macro(by["xsw%d" % bit])
+            switch.swap = path.startswith("xppf")
+            self.columns.append({"plates": [Cap(by["xcap%d" % bit])], "upper": [switch],
                                  "lower": [macro(by["xkeep%d" % bit])]})
         # a substrate tie in the middle of long rows, which LU.b wants within 20 um
         if sum(max(c["upper"][0].w, c["plates"][0].w) for c in self.columns) + self.fixed.w > 30:
