@@ -561,7 +561,7 @@ class Trimmed:
 
 SPINE = ["GB0", "GB1", "GB2", "GB3", "VKEEP", "VSS", "G0", "G1", "G2", "G3", "VCM"]
 CORNER = 8.0             # column beside the pinwheel
-OUT_PORT, IN_PORT = 1.2, 5.5   # the pinwheel's ports on the diagonal
+OUT_PORT, IN_PORT = 2.2, 5.5   # the pinwheel's ports on the diagonal
 FRAMES = [pya.DTrans(0, False, 0, 0), pya.DTrans(pya.DTrans.M90), pya.DTrans(2, False, 0, 0), pya.DTrans(pya.DTrans.M0)]
 
 
