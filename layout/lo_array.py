@@ -449,7 +449,7 @@ class Trimmed:
         """Draws at the origin; returns the points that the caller wires."""
         out = {"units": []}
 
-        # fixed column: the plate's top edge level with the switch strap
+        # fixed column
         fixed_w = self.widths[0]
         fx = (fixed_w - self.fixed.w) / 2
         if not self.lane:
@@ -690,7 +690,7 @@ class Tile:
         vwire("Metal2", vx, strap_y, vcm_y)
 
         # input coupling capacitor over the middle line, its top plate to the first unit and to
-        # the next branch's strap, and its bias resistor along the top
+        # the next branch's strap
         (couple,) = [d for d in devices(re.escape(self.path) + r"/xcouple_\w") if d["nets"][0] == self.nets["in"]]
         (bias,) = [d for d in devices(re.escape(self.path) + r"/xbias_\d") if d["nets"][0] == self.nets["in"]]
         cap = Cap(couple)
@@ -722,10 +722,11 @@ class Tile:
         box("TopMetal1", cap.tm1[2] - 1.0, by - 0.82, ex + 0.82, by + 0.82)
 
 
-# Shifter half: the blocking capacitor at the outer corner with the pin's bias resistor under
-# it, the high-pass and low-pass trimmed capacitors above it side by side, and the units and
-# the gate bias resistor in rows above them. The n half is the mirror image of the p half
-# about the array's axis. The gate nodes live in TopMetal1: straps, short leads to the heads.
+# Shifter half: the high pass's fixed plate at the outer corner and the blocking capacitor
+# beside it, the high-pass bits and the low-pass trimmed capacitor side by side above them,
+# and the units and the gate bias resistor in rows above those. The n half is the mirror
+# image of the p half about the array's axis. The gate nodes are TopMetal1 straps with short
+# leads to the heads.
 
 class ShifterHalf:
     def __init__(self, side):
@@ -770,7 +771,7 @@ class ShifterHalf:
         with shift(self.lp_x, self.y2):
             lp = self.lp.draw()
 
-        # the high pass's lane: switch side down in Metal5, top plates in TopMetal1
+        # the high pass's lane, the switch side in Metal5 and the top plates in TopMetal1
         vwire("Metal5", 1.0, self.y2 + self.hp.strap_y, self.block.h - 1.0)
         box("TopMetal1", self.fixed.tm1[0], self.fixed.tm1[3] - 1.0, self.fixed.tm1[0] + 1.64, self.y2 + hp["strap"][3])
 
@@ -832,8 +833,8 @@ class ShifterHalf:
         return hp, lp
 
 
-# Trim drivers and the VCM divider in a row under the decoupling capacitors; the trim
-# lines leave through Metal2 lines in the row's body to the trunk at the axis.
+# Trim drivers in a row under the decoupling capacitors, split about the trunk, and the trim
+# lines along the row's body in Metal2 to the trunk.
 
 DRIVER_LINES = ["G0", "G1", "G2", "G3", "GB0", "GB1", "GB2", "GB3"]
 

@@ -99,7 +99,8 @@ capacitors have the same amount of them underneath.
 
 ## Figures
 
-All figures below come from commit 6cffec0's script, drawn with
+All figures below come from commit 6cffec0's script (later commits changed only comments, with
+the same GDS), drawn with
 `LO_ARRAY_GDS=build/layout2/lo_array.gds klayout -zz -r layout/lo_array.py` and checked by
 `signoff run build/layout2/lo_array.toml --out build/layout2/final`, a copy of
 `signoff/lo_array.toml` whose layout is that GDS. The fault was run through a copy whose build
@@ -118,7 +119,7 @@ summed from `build/layout2/final/netlists/lo_array.spice`.
 | LOP, LON | 49.9, 48.2 fF (previous floorplan 45.4, 47.8 fF) |
 | AP, AN (and BP, BN) | 14.5, 12.6 fF |
 | HPP, HPN / LPP, LPN / LBP, LBN | 16.2, 16.2 / 12.2, 12.2 / 16.8, 16.4 fF |
-| layout/lo_array.py | 1092 lines |
+| layout/lo_array.py | 1093 lines |
 
 Extracted capacitance on every filter node (`benches/node_caps.tcl` on the extraction, coupling
 to other nets included):
@@ -136,8 +137,7 @@ nodes gained 0.6 fF with the bias resistor and the replica under their input cap
 lost 0.3 fF to the hanging plates. On m1, 7.2 fF go to VSS, 1.1 fF each to its own largest
 bit node and to VCM (its own top plates), 0.8 fF each to o2 (the next branch's stage-two
 capacitor, whose top plates m1 is) and to m2 along the pinwheel, 0.7 fF to the stage-one
-resistor node beside its heads, and 1.3 fF to the switch gate lines G2 and G3 and the rest of
-the trim lines. An estimate from the shapes of the m1 net alone (the kit's Magic area and
+resistor node beside its heads, and 1.5 fF to the trim lines, most of it to G2 and G3. An estimate from the shapes of the m1 net alone (the kit's Magic area and
 perimeter coefficients to substrate, so without the coupling) gives 2.8 fF for the next
 branch's top plates and their TopMetal1 strap (about 22 um long), 2.8 fF for the stage-one
 fixed plate's bottom with the Metal5 lead to the pinwheel, 2.6 fF for the Metal1 of the four
@@ -223,5 +223,5 @@ Met in this round, each found by `signoff run` on the private copy (build/layout
 - HPP and HPN carry 1.0 fF more than before, AP and BP 2.0 fF more than AN and BN, and LOP
   1.7 fF more than LON.
 - rc_trim misses by the capacitors' centring, which the cells carry.
-- The script has 1092 lines against the aim of 700.
+- The script has 1093 lines against the aim of 700.
 - The `lo` bench has not been run on this drawing.
