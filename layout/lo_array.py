@@ -882,33 +882,30 @@ def draw_drivers(x0, y0, trunk_x, resume):
 
 
 def draw_divider(x0, y0, gap, trunk_x):
-    """The four segments folded in two rows, VDD to VKEEP above and back to VSS below, with a
-    gap for the trunk between the two columns, which Metal4 crosses."""
+    """The four segments in two columns either side of the trunk, two rows each. VDD, VKEEP
+    and VSS meet at the trunk and the inner nodes at the outer ends, so that both blocking
+    capacitors have the same kind of heads underneath."""
     units = chain([Resistor(d) for d in devices(r"xvcm_\d")], "VDD")
     step = units[0].h + 0.6
     x1 = x0 + units[0].w + gap
-    heads = [units[0].draw(x0, y0 + step), units[1].draw(x1, y0 + step)]
-    for unit in units[2:]:
+    for unit in (units[0], units[3]):
         unit.left, unit.right = unit.right, unit.left
-    heads += [units[2].draw(x1, y0), units[3].draw(x0, y0)]
-    for a, b in ((heads[0]["right"], heads[1]["left"]), (heads[3]["right"], heads[2]["left"])):
-        stack(a[1], a[2], "Metal3", "Metal4")
-        stack(b[1], b[2], "Metal3", "Metal4")
-        hwire("Metal4", a[1], b[1], a[2])
-    vwire("Metal3", heads[1]["right"][1], heads[1]["right"][2], heads[2]["right"][2])
-    ends, done = {}, set()
-    for h in heads:
-        for net, px, py in h.values():
-            if net in trunk_x and net not in done:
-                done.add(net)
-                ly = py - 1.0 - PITCH * len(done)
-                stack(px, py, "Metal2", "Metal3")
-                vwire("Metal2", px, py, ly)
-                hwire("Metal2", px, trunk_x[net], ly)
-                box("Via2", trunk_x[net] - 0.095, ly - 0.095, trunk_x[net] + 0.095, ly + 0.095)
-            elif net == "VDD":
-                ends["VDD"] = (px, py)
-    return ends
+    heads = [units[0].draw(x0, y0 + step), units[1].draw(x0, y0), units[2].draw(x1, y0), units[3].draw(x1, y0 + step)]
+    for a, b in ((heads[0]["left"], heads[1]["left"]), (heads[2]["right"], heads[3]["right"])):
+        vwire("Metal3", a[1], a[2], b[2])
+    a, b = heads[1]["right"], heads[2]["left"]
+    stack(a[1], a[2], "Metal3", "Metal4")
+    stack(b[1], b[2], "Metal3", "Metal4")
+    hwire("Metal4", a[1], b[1], a[2])
+
+    # VSS leaves above the rows, VKEEP and VCM below them
+    for net, px, py in (heads[3]["left"], heads[1]["right"], heads[2]["right"]):
+        ly = py + 1.0 if net == "VSS" else py - 1.0 - PITCH * (net == "VCM")
+        stack(px, py, "Metal2", "Metal3")
+        vwire("Metal2", px, py, ly)
+        hwire("Metal2", px, trunk_x[net], ly)
+        box("Via2", trunk_x[net] - 0.095, ly - 0.095, trunk_x[net] + 0.095, ly + 0.095)
+    return heads[0]["right"]
 
 
 # Filter block: the four branches about the block's centre, and the pinwheel that hands each
@@ -979,13 +976,14 @@ bits = sum(macro(d).w for d in devices(r"xdriver/x[np][01][ab]")) + 2 * Tap.w
 drivers = draw_drivers(min(trunk_x.values()) - 1.0 - bits, 1.0, trunk_x, max(trunk_x.values()) + 1.0)
 gap = max(trunk_x.values()) - min(trunk_x.values()) + 2.0
 ends = draw_divider((min(trunk_x.values()) + max(trunk_x.values()) - gap) / 2 - Resistor(device("xvcm_1")).w, 12.0, gap, trunk_x)
-vx, vy = ends["VDD"]
-dx, dy = drivers
-stack(vx, vy, "Metal3", "Metal4")
-vwire("Metal4", vx, vy, dy)
-hwire("Metal4", vx, dx + 1.0, dy)
-stack(dx + 1.0, dy, "Metal2", "Metal4")
-label("VDD", "Metal2", dx + 1.0, dy)
+# VDD down to the drivers' line beside the divider's VKEEP crossing
+net, vx, vy = ends
+dy = drivers[1]
+hwire("Metal3", vx, vx - 1.0, vy)
+stack(vx - 1.0, vy, "Metal3", "Metal4")
+vwire("Metal4", vx - 1.0, vy, dy)
+stack(vx - 1.0, dy, "Metal2", "Metal4")
+label("VDD", "Metal2", vx - 1.0, dy)
 
 decap_vcm.draw(left_x, top_y - decap_vcm.h)
 decap_vb.draw(decap_vcm.plate[2] + 1.0, top_y - decap_vb.h)
