@@ -93,14 +93,14 @@ spine's on the same net. Filter B's left spine stays clear to the right of it. T
 capacitors stand over the trunk. VCM and VB reach their top plates through stacks just above
 the row, and VSS reaches the bottom plates there too, so no stack passes through a plate. The
 drivers (two inverters a bit, a substrate tie after each bit) are split about the trunk, bits 0
-and 1 to the left and bits 2 and 3 to the right. The VCM divider's two columns stand either
-side of the trunk, joined across it in Metal4. Both sit about the axis, so the two blocking
-capacitors have the same amount of them underneath.
+and 1 to the left and bits 2 and 3 to the right. The VCM divider's two columns of two segments
+stand either side of the trunk, joined across it in Metal4. VDD, VKEEP and VSS meet the divider
+at the trunk and its two inner nodes sit at the outer ends, so the two blocking capacitors have
+the same amount of drivers and divider underneath and the same kind of heads.
 
 ## Figures
 
-All figures below come from commit 6cffec0's script (later commits changed only comments, with
-the same GDS), drawn with
+All figures below come from commit 11cda82's script, drawn with
 `LO_ARRAY_GDS=build/layout2/lo_array.gds klayout -zz -r layout/lo_array.py` and checked by
 `signoff run build/layout2/lo_array.toml --out build/layout2/final`, a copy of
 `signoff/lo_array.toml` whose layout is that GDS. The fault was run through a copy whose build
@@ -116,10 +116,10 @@ summed from `build/layout2/final/netlists/lo_array.spice`.
 | planted fault `replica_jumper_missing` | caught by LVS (two rppd ends left open) |
 | largest filter node (`node_caps.filter_node_ff`) | 17.55 fF (row: at most 10; previous floorplan 19.04) |
 | widest spread in a stage (`node_caps.branch_spread_ff`) | 0.130 fF (row: at most 0.5) |
-| LOP, LON | 49.9, 48.2 fF (previous floorplan 45.4, 47.8 fF) |
+| LOP, LON | 48.7, 48.1 fF (previous floorplan 45.4, 47.8 fF) |
 | AP, AN (and BP, BN) | 14.5, 12.6 fF |
 | HPP, HPN / LPP, LPN / LBP, LBN | 16.2, 16.2 / 12.2, 12.2 / 16.8, 16.4 fF |
-| layout/lo_array.py | 1093 lines |
+| layout/lo_array.py | 1091 lines |
 
 Extracted capacitance on every filter node (`benches/node_caps.tcl` on the extraction, coupling
 to other nets included):
@@ -151,8 +151,8 @@ and the output capacitor next to stage two, which this round did not attempt.
 HPP and HPN carry 16.2 fF (15.2 fF before), the high-pass lane adding more than the hanging
 plates took off, and LPP and LPN 12.2 fF (14.5 fF before). AP and BP carry 2.0 fF more than AN
 and BN, from the replica rows under their capacitors and the riser tracks along the top edge.
-LOP carries 1.7 fF more than LON, mostly the divider's VDD lead (1.5 fF) against the VKEEP heads
-at LON's side (1.0 fF).
+LOP carries 0.7 fF more than LON. With the divider's VDD lead at its outer end the two differed
+by 1.7 fF (1.5 fF of VDD on LOP against 1.0 fF of VKEEP on LON).
 
 rc_trim on the same run reads 3.38 % at tt (code 7), 4.78 % at slow (code 3) and 3.84 % at fast
 (code 12), with the fixed capacitors still centred on an earlier drawing. At tt the shifter
@@ -206,9 +206,9 @@ Met in this round, each found by `signoff run` on the private copy (build/layout
 
 - Centring the divider on the axis as one block (above) shorted the trunk.
 - Replica risers under the input capacitor (above) loaded the tank side.
-- Raising only the stage-one fixed plates and keeping the stage-two ones low (run12) left m at
-  18.82 fF instead of 18.37, for 0.1 fF less on o. Both fixed plates without a lower row now
-  hang from the strap.
+- Hanging only the bit plates and keeping stage two's fixed plate low (run12) left m at
+  18.82 fF instead of 18.37, for 0.1 fF less on o. Every fixed plate without a lower row now
+  hangs from the strap as well.
 - The filter nodes stay far from 10 fF: the m1 estimate above shows no part larger than about
   3 fF, and each change that fits the present trimmed capacitor saved 0.1 to 0.7 fF.
 - The script was shortened only by its netlist reader and dead returns (1101 to 1075 lines,
@@ -221,7 +221,7 @@ Met in this round, each found by `signoff run` on the private copy (build/layout
 - The filter nodes carry 14.6 to 17.6 fF against the 10 fF of the architecture's budget. The
   next step is a compact trimmed capacitor (above).
 - HPP and HPN carry 1.0 fF more than before, AP and BP 2.0 fF more than AN and BN, and LOP
-  1.7 fF more than LON.
+  0.7 fF more than LON.
 - rc_trim misses by the capacitors' centring, which the cells carry.
-- The script has 1093 lines against the aim of 700.
+- The script has 1091 lines against the aim of 700.
 - The `lo` bench has not been run on this drawing.
