@@ -21,17 +21,18 @@ capacitors keep 0.8 um.
 
 Every lo_tcap is drawn by one class. The keepers stand in a lower row and the switches in an
 upper row. The trim lines run in Metal2 through the bodies of the two rows, under the pin rows,
-so no channel is needed. Each bit's plate stands over its own switch, whose drain rises straight
-into it, and the keeper's drain joins that riser in Metal4. The fixed plate stands over the
-resistor units whose heads meet its bottom plate. A Metal3 strap under the plates joins the
-switch sources to the fixed bottom plate, and a TopMetal1 strap along the top joins the top
-plates. Every bit plate hangs from that strap, its drain riser carried up in Metal5, and so does
-a fixed plate with no lower row under it, so no top plate reaches the strap through the air.
-In the filters the switch side takes the short path of each switch: a one-finger switch brings
-its source up beside the drain bar, and a multi-finger switch uses the top bar for the switch
-side and leaves the longer path round the side to the bit. In lo_tcap_ppf2 the LSB's far plate (z0) sits in its own column with its keeper and
-hold device, 2 um clear of the strap. The shifter's high-pass group leaves its fixed plate out
-and keeps a 3 um lane in its place (see below).
+so no channel is needed. Each bit's plate stands over its own switch, whose drain rises
+straight into it, and the keeper's drain joins that riser in Metal4. The fixed plate stands
+over the resistor units whose heads meet its bottom plate. A Metal3 strap under the plates
+joins the switch sources to the fixed bottom plate, and a TopMetal1 strap along the top joins
+the top plates. Every bit plate hangs from that strap, its drain riser carried up in Metal5,
+and so does a fixed plate with no lower row under it, so no top plate reaches the strap through
+the air. In the filters the switch side takes the short path of each switch: a one-finger
+switch brings its source up beside the drain bar, and a multi-finger switch uses the top bar
+for the switch side and leaves the longer path round the side to the bit. In lo_tcap_ppf2 the
+LSB's far plate (z0) sits in its own column with its keeper and hold device, 2 um clear of the
+strap. The shifter's high-pass group leaves its fixed plate out and keeps a 3 um lane in its
+place (see below).
 
 ### Filter branch
 
@@ -134,19 +135,20 @@ to other nets included):
 The changes inside the trimmed capacitors (plates hanging from the strap, the switch side on
 the short path, the out ports 2.2 um off the axis) took 1.5 fF from m and 0.5 fF from o. The n
 nodes gained 0.6 fF with the bias resistor and the replica under their input capacitors and
-lost 0.3 fF to the hanging plates. On m1, 7.2 fF go to VSS, 1.1 fF each to its own largest
-bit node and to VCM (its own top plates), 0.8 fF each to o2 (the next branch's stage-two
-capacitor, whose top plates m1 is) and to m2 along the pinwheel, 0.7 fF to the stage-one
-resistor node beside its heads, and 1.5 fF to the trim lines, most of it to G2 and G3. An estimate from the shapes of the m1 net alone (the kit's Magic area and
-perimeter coefficients to substrate, so without the coupling) gives 2.8 fF for the next
-branch's top plates and their TopMetal1 strap (about 22 um long), 2.8 fF for the stage-one
-fixed plate's bottom with the Metal5 lead to the pinwheel, 2.6 fF for the Metal1 of the four
-switch sources and three resistor heads, 1.6 fF for the Metal3 switch strap and 0.9 fF for the
-Metal4 jumper. On o1 the largest parts are the 20 um Metal5 lead from band A to the output
-capacitor in band C and the output capacitor's own top plate. The output nodes are mostly the
-Cc bottom plates (about 6 fF of their 8.8 fF). Closing the row needs a new trimmed capacitor
-(plates clustered round the fixed plate with the switches led to them, straps a few um long)
-and the output capacitor next to stage two, which this round did not attempt.
+lost 0.3 fF to the hanging plates. On m1, 7.2 fF go to VSS, 1.1 fF each to its own largest bit
+node and to VCM (its own top plates), 0.8 fF each to o2 (the next branch's stage-two capacitor,
+whose top plates m1 is) and to m2 along the pinwheel, 0.7 fF to the stage-one resistor node
+beside its heads, and 1.5 fF to the trim lines, most of it to G2 and G3. An estimate from the
+shapes of the m1 net alone (the kit's Magic area and perimeter coefficients to substrate, so
+without the coupling) gives 2.8 fF for the next branch's top plates and their TopMetal1 strap
+(about 22 um long), 2.8 fF for the stage-one fixed plate's bottom with the Metal5 lead to the
+pinwheel, 2.6 fF for the Metal1 of the four switch sources and three resistor heads, 1.6 fF for
+the Metal3 switch strap and 0.9 fF for the Metal4 jumper. On o1 the largest parts are the 20 um
+Metal5 lead from band A to the output capacitor in band C and the output capacitor's own top
+plate. The output nodes are mostly the Cc bottom plates (about 6 fF of their 8.8 fF). Closing
+the row needs a new trimmed capacitor (plates clustered round the fixed plate with the switches
+led to them, straps a few um long) and the output capacitor next to stage two, which this round
+did not attempt.
 
 HPP and HPN carry 16.2 fF (15.2 fF before), the high-pass lane adding more than the hanging
 plates took off, and LPP and LPN 12.2 fF (14.5 fF before). AP and BP carry 2.0 fF more than AN
