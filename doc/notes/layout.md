@@ -62,7 +62,8 @@ The 76 um bias resistor of each input is drawn as four 19 um rppd in series, fol
 rows under its input capacitor, whose bottom plate faces the tank. LVS merges the four parts
 into one resistor of the schematic's length. VCM enters at the lowest row from the band's VCM
 line, and the top row's n end leaves beside the capacitor, because a via stack under the
-capacitor would meet its bottom plate.
+capacitor would meet its bottom plate. The four rows and the replica row above them need an
+input capacitor plate at least 21 um wide and 17 um tall (it is 27 um today).
 
 ### Replica
 
