@@ -528,7 +528,7 @@ class Trimmed:
                 stack(px, self.strap_y, "Metal3", "Metal5")
         sx = 1.0 if self.lane else fx + self.fixed.w - 0.6
         stack(sx, self.strap_y, "Metal3", "Metal5")
-        hwire("Metal3", sx, max(xs), self.strap_y)
+        hwire("Metal3", sx, max(xs), self.strap_y, 0.2)
         out["side"] = (max(xs), self.strap_y)
 
         # LSB far node: its own strap, up to the far plate's top plate beside it
