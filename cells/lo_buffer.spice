@@ -38,27 +38,27 @@ xtailx_p XTC NBIASX VSS VSS sg13_lv_nmos w=32u l=0.26u ng=16 as=6.40p ad=5.51p p
 xtailx_n XTC NBIASX VSS VSS sg13_lv_nmos w=32u l=0.26u ng=16 as=6.40p ad=5.51p ps=18.6u pd=16u
 
 * shunt-peaking inductors, series R for Q = 8 at 2.75 GHz
-* 10.5 nH balances the swing at 2.5 and 3.0 GHz at ss_bcs and at fast_hot
-* with 1.08 V, where it is lowest.
-lpeak_p VDD LP 10.5n
-rloss_p LP OUTP 22.68
-lpeak_n VDD LN 10.5n
-rloss_n LN OUTN 22.68
+* 9.5 nH balances the swing at 2.5 and 3.0 GHz at ss_bcs and at fast_hot
+* with 1.08 V, where it is lowest, with the 72 fF trap counted.
+lpeak_p VDD LP 9.5n
+rloss_p LP OUTP 20.52
+lpeak_n VDD LN 9.5n
+rloss_n LN OUTN 20.52
 
-* third-harmonic trap across the outputs, series resonant at 8.1 GHz
+* third-harmonic trap across the outputs, series resonant at 8.5 GHz
 * The filters turn a third harmonic by 90 degrees where a quarter-period delay
 * needs 270, so it moves the zero crossings of OUT0 and OUT2 apart. The trap
 * holds it under 1 % at the buffer output from 2.5 to 3.0 GHz at every corner.
 * The trap's inductor and the capacitance across the tank resonate above the
-* zero, and that pole must stay clear of the 9 GHz harmonic at 3.0 GHz, so the
-* capacitor is kept large against the tank. 56 fF rather than 64 fF gives the
-* tank less load at the fundamental. One symmetric 6.84 nH inductor opened at
-* its centre for the capacitor, Q = 8 at 2.75 GHz like the load.
-ltrap_p OUTP TP 3.42n
-rtrap_p TP TRAPP 7.39
-xtrap TRAPP TRAPN cap_cmim w=6.06u l=6.06u
-rtrap_n TRAPN TN 7.39
-ltrap_n TN OUTN 3.42n
+* zero, and the higher-impedance filters damp that mode less than before, so
+* 64 fF on 6 nH let 1.1 % through at fast, 3.0 GHz. 72 fF on 4.86 nH gives a
+* wider notch and keeps the pole clear of 9 GHz. One symmetric inductor opened
+* at its centre for the capacitor, Q = 8 at 2.75 GHz like the load.
+ltrap_p OUTP TP 2.43n
+rtrap_p TP TRAPP 5.25
+xtrap TRAPP TRAPN cap_cmim w=6.88u l=6.88u
+rtrap_n TRAPN TN 5.25
+ltrap_n TN OUTN 2.43n
 
 * wiring, estimated
 * The outputs and TRAPN carry the bottom plates of the neutralization and trap capacitors.

@@ -5,31 +5,35 @@ and the output coupling capacitors. Every resistor is a copy of one rppd unit (w
 l = 1.5 um, 228.8 ohm at tt and 27 C, ends about 15 % of it), and each time constant is set
 by capacitor area.
 
-The capacitors are centred on the drawn array: each fixed part was made smaller by the
-wiring that the extraction adds to its section (about 19 fF on each shifter gate node, and
-the coupling across each filter branch). The values below come from the plate areas at
+The shifter's high-pass capacitors are centred on the drawn array: each fixed part was made
+smaller by the wiring that the extraction adds to its section (about 19 fF on each gate
+node). The filter capacitors and the low-pass shunt were re-centred on the schematic with
+10 fF on every filter node and the extraction's wiring on the gate and switch nodes (see the
+swing notes), so they lack the drawn coupling across a branch. Once the compact array is
+extracted, they need centring again with rc_trim. The filter values below are measured at
+2.75 GHz through each lo_tcap's series path at tt, the others come from the plate areas at
 about 1.5 fF/um^2.
 
 | section | resistor | capacitor at code 7 (tt) | tau_nom |
 |---|---|---|---|
 | shifter HP | 1 unit beside 2 in series (152 ohm) to VB | lo_tcap_hp, about 752 fF series, plus Cin at the gate | 139.6 ps |
-| shifter LP | 3 units in parallel (76 ohm), behind a 3.2 pF blocking capacitor | lo_tcap_lp, about 210 fF shunt, plus Cin | 24.0 ps |
-| PPF stage 1 | 2 units in series | lo_tcap_ppf1, about 132 fF | 62.4 ps |
-| PPF stage 2 | 3 units in series | lo_tcap_ppf2, about 76 fF | 54.0 ps |
+| shifter LP | 3 units in parallel (76 ohm), behind a 2.0 pF blocking capacitor | lo_tcap_lp, about 230 fF shunt, plus Cin | 24.0 ps |
+| PPF stage 1 | 2 units in series and a parallel pair (572 ohm) | lo_tcap_ppf1, 108 fF | 62.4 ps |
+| PPF stage 2 | 4 units in series (915 ohm) | lo_tcap_ppf2, 58 fF | 54.0 ps |
 | replica | 8 units in series, RREP to VSS | | |
 
 ## Bias points
 
 The LO pins and the filter nodes sit at VCM, about VDD/4 (0.30 V at tt), from a divider of
 four equal rppd segments decoupled by 2 pF. The high-pass branch returns to VB, so the
-buffer gates see VB, and the low-pass branch is AC-coupled by 3.2 pF and held at VB through
+buffer gates see VB, and the low-pass branch is AC-coupled by 2.0 pF and held at VB through
 20 kohm. At this common mode every trim switch is a single NMOS with its gate at VDD, so it
 has 0.8 to 0.9 V of gate drive at tt. Note that the pins no longer sit at VB as the
 architecture's shifter section describes, so this change needs the same review as any
 other change to the architecture.
 
-The filters take AP/AN through 0.6 pF and 10 kohm to VCM, and the outputs leave through
-300 fF. The second input pair of
+The filters take AP/AN through 1.0 pF and 20 kohm to VCM, and the outputs leave through
+700 fF. The second input pair of
 stage 1 is tied to VCM. The second output of each filter lags the first by 90 degrees after
 o4 is brought out as OUT2 and o2 as OUT4. An .ac run at tt gives OUT1 to OUT7 at -45.0,
 -90.0, -135.0, -180.0, +135.0, +90.0 and +45.0 degrees from OUT0 at 2.75 GHz, and within
@@ -106,6 +110,36 @@ floating plate-to-plate node.
 
 At ss the products exceed 5 %. R_on only adds a real part to the branch admittance, so at
 the slow corner the measured tau moves by less than 0.1 %.
+
+## Filter sizes for the compact array
+
+The filters were resized for a drawn target of 10 fF on every filter node, where they lost
+2.2 dB in the input coupling and 10.3 dB from input to base at ss_bcs, 3.0 GHz. Stage 1 went
+from 2 to 2.5 units and stage 2 from 3 to 4, with every plate of lo_tcap_ppf1 and
+lo_tcap_ppf2 shrunk to keep tau, so the filter loads the tank less. The trim switches of
+both stages went to 0.4 of their width, because an on switch hangs its channel and gate
+capacitance on the stage node. Each lo_tcap was then swept by .ac at 2.75 GHz through its
+series path, with the switch-node wiring of the extraction (`build/circuit/x/tcap`):
+
+| variant | corner | C at code 0 / 7 / 15 | mean step, % of code 7 | smallest / largest step |
+|---|---|---|---|---|
+| lo_tcap_ppf1 | tt | 93.5 / 108.0 / 125.3 fF | 1.97 | 1.73 / 2.61 |
+| lo_tcap_ppf1 | ss, 125 C, 1.08 V | 93.5 / 105.6 / 121.6 fF | 1.77 | 1.14 / 3.63 |
+| lo_tcap_ppf1 | ff, -40 C, 1.32 V | 93.4 / 108.6 / 126.3 fF | 2.02 | 1.94 / 2.27 |
+| lo_tcap_ppf2 | tt | 50.9 / 58.1 / 67.7 fF | 1.93 | 0.39 / 4.16 |
+| lo_tcap_ppf2 | ss, 125 C, 1.08 V | 50.9 / 57.1 / 66.0 fF | 1.76 | 0.39 / 4.76 |
+| lo_tcap_ppf2 | ff, -40 C, 1.32 V | 50.9 / 58.3 / 68.1 fF | 1.98 | 0.39 / 3.97 |
+
+The same sweep of the previous sizes read a mean step of 1.99 to 2.05 % at all three
+corners. At ss the larger R_on*C_bit now shortens the step by about 11 %, which the code
+table (measured at tt) does not see. The slow corner trims to code 3, four codes below
+nominal, so this is worth about 0.8 % of tau there. The LSB of lo_tcap_ppf2 stays the
+smallest MIM in series with a second plate, and is the 0.39 % step.
+
+The low-pass blocking capacitor went from 3.2 to 2.0 pF to bring the gate ratio in (see
+the buffer notes). In series with the shunt it scales the LP gain without turning its
+phase, but it also scales the section's change per code, so the LP bits and switches grew
+by 14 %.
 
 ## Time constants after trim
 
