@@ -523,7 +523,7 @@ class Trimmed:
         xs = [p[0] for p in side_pins]
         for px, py in side_pins:
             if py is not None:
-                vwire("Metal3", px, py, self.strap_y)
+                vwire("Metal3", px, py, self.strap_y, 0.2)
             else:
                 stack(px, self.strap_y, "Metal3", "Metal5")
         sx = 1.0 if self.lane else fx + self.fixed.w - 0.6
@@ -621,14 +621,14 @@ class Tile:
 
         # m: the first stage's bottom plate down to the pinwheel
         plate = s1["fixed"]
-        vwire("Metal5", OUT_PORT, OUT_PORT, s1_at[1] + plate[1] + 0.5)
+        vwire("Metal5", OUT_PORT, OUT_PORT, s1_at[1] + plate[1] + 0.5, 0.2)
         stack(OUT_PORT, OUT_PORT, "Metal4", "Metal5")
 
         # previous m: up from the pinwheel to the second stage's top plates
         strap = s2["strap"]
         sy = s2_at[1] + (strap[1] + strap[3]) / 2
         stack(IN_PORT, IN_PORT, "Metal4", "Metal5")
-        vwire("Metal5", IN_PORT, IN_PORT, sy)
+        vwire("Metal5", IN_PORT, IN_PORT, sy, 0.2)
         stack(IN_PORT, sy, "Metal5", "TopMetal1")
         box("TopMetal1", IN_PORT - 0.82, s2_at[1] + strap[1], s2_at[0] + strap[0] + 1.0, s2_at[1] + strap[3])
 
@@ -671,8 +671,8 @@ class Tile:
         ox, oy = self.o_end
         ox = snap(min(max(ox, cc_x + 1.0), self.w - 1.0))
         stack(self.o_end[0], oy, "Metal3", "Metal5")
-        hwire("Metal5", self.o_end[0], ox, oy)
-        vwire("Metal5", ox, oy, y - 1.2)
+        hwire("Metal5", self.o_end[0], ox, oy, 0.2)
+        vwire("Metal5", ox, oy, y - 1.2, 0.2)
         stack(ox, y - 1.2, "Metal5", "TopMetal1")
         box("TopMetal1", ox - 0.82, y - 2.0, ox + 0.82, self.cc.tm1[1] + 1.0)
 
@@ -922,8 +922,8 @@ def draw_filter(path):
     a, c = OUT_PORT, IN_PORT
     for turn in range(4):
         with within(pya.DTrans(turn, False, 0, 0)):
-            vwire("Metal4", a, a, c)
-            hwire("Metal4", a, -c, c)
+            vwire("Metal4", a, a, c, 0.2)
+            hwire("Metal4", a, -c, c, 0.2)
     return tiles[0]
 
 
