@@ -200,7 +200,7 @@ class Resistor:
         pin_y = y + self.h - 0.45
         pins = {}
         for role, net, hx in (("left", self.left, ox - self.rl - 0.28), ("right", self.right, ox + 0.28)):
-            vwire("Metal1", hx, oy + self.rw / 2, pin_y, 0.3)
+            vwire("Metal1", hx, oy + self.rw / 2, pin_y, 0.2)
             stack(hx, pin_y, "Metal1", "Metal3")
             pins[role] = (net, hx, pin_y)
         return pins
@@ -349,13 +349,13 @@ def join(pins, skip=()):
         xs = [p[1] for p in own]
         between = [p for p in pins if p[0] != net and min(xs) < p[1] < max(xs)]
         if not between:
-            hwire("Metal3", min(xs), max(xs), own[0][2])
+            hwire("Metal3", min(xs), max(xs), own[0][2], 0.2)
             continue
         track += 1
         y = own[0][2] - PITCH * track
         for p in own:
-            vwire("Metal2", p[1], p[2], y)
-        hwire("Metal2", min(xs), max(xs), y)
+            vwire("Metal2", p[1], p[2], y, 0.2)
+        hwire("Metal2", min(xs), max(xs), y, 0.2)
 
 
 def macro(dev):
