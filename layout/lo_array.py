@@ -516,7 +516,7 @@ class Trimmed:
         # trim lines
         for upper, lines in ((True, HIGH_LINES), (False, LOW_LINES)):
             for net in lines:
-                hwire("Metal2", line_start, line_end, self.line_y(net, upper))
+                hwire("Metal2", line_start, line_end, self.line_y(net, upper), 0.2)
         out["lines"] = (line_start, line_end)
 
         # switch side strap into the fixed plate and the far plate
