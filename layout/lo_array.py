@@ -612,7 +612,7 @@ class Tile:
             for upper, lines in ((True, HIGH_LINES), (False, LOW_LINES)):
                 for net in lines:
                     y = gy + group.line_y(net, upper)
-                    hwire("Metal2", gx + out["lines"][1], self.spine_x[net], y)
+                    hwire("Metal2", gx + out["lines"][1], self.spine_x[net] + 0.1, y, 0.2)
                     box("Via2", self.spine_x[net] - 0.095, y - 0.095, self.spine_x[net] + 0.095, y + 0.095)
         # the whole height of the branch, so that the lower branches (whose spine goes on to
         # the bus) and the upper ones see the same lines beside their output capacitors
