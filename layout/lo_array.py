@@ -239,7 +239,7 @@ class Mos:
         box("Cont", ox - 0.75, cy - 0.08, ox - 0.59, cy + 0.08)
         gx = ox - 0.67
         box("Metal1", gx - 0.155, cy - 0.155, gx + 0.155, cy + 0.155)
-        vwire("Metal1", gx, cy, pin_y, 0.2)
+        vwire("Metal1", gx, cy, pin_y, 0.16)
 
         # drains up to a bar, sources down to a bar and round the right side
         drains, sources = self.strips[0::2], self.strips[1::2]
@@ -254,12 +254,12 @@ class Mos:
             # One finger: the source rises beside the drain bar, which keeps the switch side short.
             box("Metal1", ox + sources[0].left, oy + sources[0].top - 0.05, ox + sources[0].right, d_bar + 0.13)
             box("Metal1", ox + sources[0].left, d_bar - 0.13, sx + 0.1, d_bar + 0.13)
-            vwire("Metal1", sx, d_bar, pin_y, 0.2)
+            vwire("Metal1", sx, d_bar, pin_y, 0.16)
         else:
             for strip in sources:
                 box("Metal1", ox + strip.left, s_bar - 0.13, ox + strip.right, oy + strip.bottom + 0.05)
             box("Metal1", ox + sources[0].left, s_bar - 0.13, sx + 0.1, s_bar + 0.13)
-            vwire("Metal1", sx, s_bar, pin_y, 0.2)
+            vwire("Metal1", sx, s_bar, pin_y, 0.16)
         if self.kind == "pmos":
             # p+ over the strap, and a well tap tied to the source
             box("pSD", ox - 1.05, strap_bottom - 0.1, ox + self.aw + 0.18, oy)
