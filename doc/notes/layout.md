@@ -136,10 +136,10 @@ to other nets included):
 | OUT0, OUT2, OUT4, OUT6 / OUT1, OUT3, OUT5, OUT7 | 8.85, 8.76, 8.80, 8.79 | 8.85, 8.76, 8.80, 8.79 |
 
 The changes inside the trimmed capacitors took 2.2 fF from m and 1.0 fF from o: plates hanging
-from the strap (0.7 fF on m), the switch side on the short path (0.7 fF on m, 0.5 fF on o), the
+from the strap (0.7 fF on m, 0.1 fF more on o), the switch side on the short path (0.7 fF on m, 0.5 fF on o), the
 out ports 2.2 um off the axis (0.1 fF on m) and minimum-width wires (0.7 fF on m, 0.6 fF on o,
 runs 18 to 23). The n nodes gained 0.6 fF with the bias resistor and the replica under their
-input capacitors and lost 0.4 fF to the same changes. On m1, 7.0 fF go to VSS, 1.05 fF each to
+input capacitors and lost 0.3 fF to the same changes. On m1, 7.0 fF go to VSS, 1.05 fF each to
 its own largest bit node and to VCM (its own top plates), 0.8 fF to o2 (the next branch's
 stage-two capacitor, whose top plates m1 is), 0.7 fF to m2 along the pinwheel, 0.6 fF to the
 stage-one resistor node beside its heads, and 1.25 fF to the trim lines, most of it to G2 and
