@@ -136,23 +136,23 @@ to other nets included):
 | OUT0, OUT2, OUT4, OUT6 / OUT1, OUT3, OUT5, OUT7 | 8.85, 8.76, 8.80, 8.79 | 8.85, 8.76, 8.80, 8.79 |
 
 The changes inside the trimmed capacitors took 2.2 fF from m and 1.0 fF from o: plates hanging
-from the strap (0.7 fF on m, 0.1 fF more on o), the switch side on the short path (0.7 fF on m, 0.5 fF on o), the
-out ports 2.2 um off the axis (0.1 fF on m) and minimum-width wires (0.7 fF on m, 0.6 fF on o,
-runs 18 to 23). The n nodes gained 0.6 fF with the bias resistor and the replica under their
-input capacitors and lost 0.3 fF to the same changes. On m1, 7.0 fF go to VSS, 1.05 fF each to
-its own largest bit node and to VCM (its own top plates), 0.8 fF to o2 (the next branch's
-stage-two capacitor, whose top plates m1 is), 0.7 fF to m2 along the pinwheel, 0.6 fF to the
-stage-one resistor node beside its heads, and 1.25 fF to the trim lines, most of it to G2 and
-G3. An estimate from the shapes of the m1 net alone (the kit's Magic area and perimeter
-coefficients to substrate, so without the coupling) gives 2.8 fF for the next branch's top
-plates and their TopMetal1 strap (about 22 um long), 2.8 fF for the stage-one fixed plate's
-bottom with the Metal5 lead to the pinwheel, 2.6 fF for the Metal1 of the four switch sources
-and three resistor heads, 1.6 fF for the Metal3 switch strap and its risers and 0.9 fF for the
-Metal4 jumper. On o1 the largest parts are the 20 um Metal5 lead from band A to the output
-capacitor in band C and the output capacitor's own top plate. The output nodes are mostly the
-Cc bottom plates (about 6 fF of their 8.8 fF). Closing the row needs a new trimmed capacitor
-(plates clustered round the fixed plate with the switches led to them, straps a few um long)
-and the output capacitor next to stage two, which this round did not attempt.
+from the strap (0.7 fF on m, 0.1 fF more on o), the switch side on the short path (0.7 fF on m,
+0.5 fF on o), the out ports 2.2 um off the axis (0.1 fF on m) and minimum-width wires (0.7 fF
+on m, 0.6 fF on o, runs 18 to 23). The n nodes gained 0.6 fF with the bias resistor and the
+replica under their input capacitors and lost 0.3 fF to the same changes. On m1, 7.0 fF go to
+VSS, 1.05 fF each to its own largest bit node and to VCM (its own top plates), 0.8 fF to o2
+(the next branch's stage-two capacitor, whose top plates m1 is), 0.7 fF to m2 along the
+pinwheel, 0.6 fF to the stage-one resistor node beside its heads, and 1.25 fF to the trim
+lines, most of it to G2 and G3. An estimate from the shapes of the m1 net alone (the kit's
+Magic area and perimeter coefficients to substrate, so without the coupling) gives 2.8 fF for
+the next branch's top plates and their TopMetal1 strap (about 22 um long), 2.8 fF for the
+stage-one fixed plate's bottom with the Metal5 lead to the pinwheel, 2.6 fF for the Metal1 of
+the four switch sources and three resistor heads, 1.6 fF for the Metal3 switch strap and its
+risers and 0.9 fF for the Metal4 jumper. On o1 the largest parts are the 20 um Metal5 lead from
+band A to the output capacitor in band C and the output capacitor's own top plate. The output
+nodes are mostly the Cc bottom plates (about 6 fF of their 8.8 fF). Closing the row needs a new
+trimmed capacitor (plates clustered round the fixed plate with the switches led to them, straps
+a few um long) and the output capacitor next to stage two, which this round did not attempt.
 
 HPP and HPN carry 16.1 fF (15.2 fF before), the high-pass lane adding more than the hanging
 plates took off, and LPP and LPN 12.1 fF (14.5 fF before). AP and BP carry 2.0 fF more than AN
