@@ -716,7 +716,7 @@ class Tile:
         vwire("Metal2", vx, vy, vcm_y)
         hwire("Metal2", vx, 11.0, vcm_y)
         net, bx, by = rows[3]["right"]
-        ex = cap.plate[2] + 2.0
+        ex = cap.plate[2] + 1.0
         hwire("Metal3", bx, ex, by)
         stack(ex, by, "Metal3", "TopMetal1")
         box("TopMetal1", cap.tm1[2] - 1.0, by - 0.82, ex + 0.82, by + 0.82)
