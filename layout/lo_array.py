@@ -387,7 +387,7 @@ class Trimmed:
         self.columns = []
         for bit in sorted((int(n[4:]) for n in by if re.fullmatch(r"xcap\d", n)), reverse=True):
             switch = macro(by["xsw%d" % bit])
-            switch.swap = path.startswith("xppf")
+            switch.swap = self.filter = path.startswith("xppf")
             self.columns.append({"plates": [Cap(by["xcap%d" % bit])], "upper": [switch],
                                  "lower": [macro(by["xkeep%d" % bit])]})
         # a substrate tie in the middle of long rows, which LU.b wants within 20 um
@@ -431,6 +431,8 @@ class Trimmed:
 
     def wire_pin(self, pin, upper, side_pins, z_pins):
         net, x, y = pin
+        if upper and net == "VSS":
+            self.high_vss.append(x)
         first, second = (HIGH_LINES, LOW_LINES) if upper else (LOW_LINES, HIGH_LINES)
         if net == self.side and upper:
             side_pins.append((x, y))
@@ -448,6 +450,7 @@ class Trimmed:
     def draw(self):
         """Draws at the origin; returns the points that the caller wires."""
         out = {"units": []}
+        self.high_vss = []
 
         # fixed column
         fixed_w = self.widths[0]
@@ -476,6 +479,8 @@ class Trimmed:
                 for m in column[key]:
                     if isinstance(m, Tap):
                         m.draw(mx, self.line_y("VSS", upper))
+                        if upper:
+                            self.high_vss.append(mx + 0.7)
                     else:
                         pins[key].append(m.draw(mx, pin_y))
                     mx += m.w
@@ -514,9 +519,12 @@ class Trimmed:
         line_end = x - GAP
 
         # trim lines
+        # In the filters the upper VSS line starts at its first tap, which keeps it from under
+        # the switches.
         for upper, lines in ((True, HIGH_LINES), (False, LOW_LINES)):
             for net in lines:
-                hwire("Metal2", line_start, line_end, self.line_y(net, upper), 0.2)
+                start = min(self.high_vss) - 0.6 if self.filter and upper and net == "VSS" else line_start
+                hwire("Metal2", start, line_end, self.line_y(net, upper), 0.2)
         out["lines"] = (line_start, line_end)
 
         # switch side strap into the fixed plate and the far plate
