@@ -31,10 +31,11 @@ the air. In the filters the switch side takes the short path of each switch: a o
 switch brings its source up beside the drain bar, and a multi-finger switch uses the top bar
 for the switch side and leaves the longer path round the side to the bit. The switch-side
 strap, its risers, the trim lines inside the groups and the resistor heads' straps are drawn at
-the layers' minimum width, because most of a filter node is coupling to its neighbours. In
-lo_tcap_ppf2 the LSB's far plate (z0) sits in its own column with its keeper and hold device, 2
-um clear of the strap. The shifter's high-pass group leaves its fixed plate out and keeps a 3
-um lane in its place (see below).
+the layers' minimum width, because most of a filter node is coupling to its neighbours, and in
+the filters the upper VSS line starts at its first tap instead of running under the switches.
+In lo_tcap_ppf2 the LSB's far plate (z0) sits in its own column with its keeper and hold
+device, 2 um clear of the strap. The shifter's high-pass group leaves its fixed plate out and
+keeps a 3 um lane in its place (see below).
 
 ### Filter branch
 
@@ -104,7 +105,7 @@ the same amount of drivers and divider underneath and the same kind of heads.
 
 ## Figures
 
-All figures below come from commit b3a5e74's script, drawn with
+All figures below come from commit 8a18701's script, drawn with
 `LO_ARRAY_GDS=build/layout2/lo_array.gds klayout -zz -r layout/lo_array.py` and checked by
 `signoff run build/layout2/lo_array.toml --out build/layout2/final`, a copy of
 `signoff/lo_array.toml` whose layout is that GDS. The fault was run through a copy whose build
@@ -118,41 +119,43 @@ summed from `build/layout2/final/netlists/lo_array.spice`.
 | shifter half | 87.9 x 67.4 um |
 | DRC (the kit's deck), LVS, extraction | pass |
 | planted fault `replica_jumper_missing` | caught by LVS (two rppd ends left open) |
-| largest filter node (`node_caps.filter_node_ff`) | 16.81 fF (row: at most 10; previous floorplan 19.04) |
-| widest spread in a stage (`node_caps.branch_spread_ff`) | 0.129 fF (row: at most 0.5) |
+| largest filter node (`node_caps.filter_node_ff`) | 16.53 fF (row: at most 10; previous floorplan 19.04) |
+| widest spread in a stage (`node_caps.branch_spread_ff`) | 0.108 fF (row: at most 0.5) |
 | LOP, LON | 47.8, 47.1 fF (previous floorplan 45.4, 47.8 fF) |
 | AP, AN (and BP, BN) | 14.5, 12.6 fF |
 | HPP, HPN / LPP, LPN / LBP, LBN | 16.1, 16.1 / 12.1, 12.2 / 16.8, 16.4 fF |
-| layout/lo_array.py | 1091 lines |
+| layout/lo_array.py | 1099 lines |
 
 Extracted capacitance on every filter node (`benches/node_caps.tcl` on the extraction, coupling
 to other nets included):
 
 | node | A (fF) | B (fF) |
 |---|---|---|
-| n1, n3 | 14.65, 14.60 | 14.65, 14.60 |
-| m1, m2, m3, m4 | 16.78, 16.81, 16.78, 16.81 | 16.78, 16.81, 16.78, 16.81 |
-| o1, o2, o3, o4 | 15.13, 15.01, 15.13, 15.01 | 15.13, 15.01, 15.13, 15.01 |
-| OUT0, OUT2, OUT4, OUT6 / OUT1, OUT3, OUT5, OUT7 | 8.85, 8.76, 8.80, 8.79 | 8.85, 8.76, 8.80, 8.79 |
+| n1, n3 | 14.47, 14.42 | 14.47, 14.42 |
+| m1, m2, m3, m4 | 16.51, 16.53, 16.51, 16.53 | 16.51, 16.53, 16.51, 16.53 |
+| o1, o2, o3, o4 | 14.90, 14.80, 14.90, 14.79 | 14.90, 14.80, 14.90, 14.79 |
+| OUT0, OUT2, OUT4, OUT6 / OUT1, OUT3, OUT5, OUT7 | 8.84, 8.76, 8.79, 8.79 | 8.84, 8.76, 8.79, 8.79 |
 
-The changes inside the trimmed capacitors took 2.2 fF from m and 1.0 fF from o: plates hanging
+The changes inside the trimmed capacitors took 2.5 fF from m and 1.3 fF from o: plates hanging
 from the strap (0.7 fF on m, 0.1 fF more on o), the switch side on the short path (0.7 fF on m,
-0.5 fF on o), the out ports 2.2 um off the axis (0.1 fF on m) and minimum-width wires (0.7 fF
-on m, 0.6 fF on o, runs 18 to 23). The n nodes gained 0.6 fF with the bias resistor and the
-replica under their input capacitors and lost 0.3 fF to the same changes. On m1, 7.0 fF go to
-VSS, 1.05 fF each to its own largest bit node and to VCM (its own top plates), 0.8 fF to o2
-(the next branch's stage-two capacitor, whose top plates m1 is), 0.7 fF to m2 along the
-pinwheel, 0.6 fF to the stage-one resistor node beside its heads, and 1.25 fF to the trim
-lines, most of it to G2 and G3. An estimate from the shapes of the m1 net alone (the kit's
-Magic area and perimeter coefficients to substrate, so without the coupling) gives 2.8 fF for
-the next branch's top plates and their TopMetal1 strap (about 22 um long), 2.8 fF for the
-stage-one fixed plate's bottom with the Metal5 lead to the pinwheel, 2.6 fF for the Metal1 of
-the four switch sources and three resistor heads, 1.6 fF for the Metal3 switch strap and its
-risers and 0.9 fF for the Metal4 jumper. On o1 the largest parts are the 20 um Metal5 lead from
-band A to the output capacitor in band C and the output capacitor's own top plate. The output
-nodes are mostly the Cc bottom plates (about 6 fF of their 8.8 fF). Closing the row needs a new
-trimmed capacitor (plates clustered round the fixed plate with the switches led to them, straps
-a few um long) and the output capacitor next to stage two, which this round did not attempt.
+0.5 fF on o), the out ports 2.2 um off the axis (0.1 fF on m), minimum-width wires (0.7 fF on
+m, 0.6 fF on o, runs 18 to 23) and the shortened upper VSS line (0.3 fF on m, 0.2 fF on o,
+run26). The n nodes gained 0.6 fF with the bias resistor and the replica under their input
+capacitors and lost 0.5 fF to the same changes and to the bias resistor's n end moving 1 um
+closer to its capacitor. On m1, 6.6 fF go to VSS, 1.05 fF each to its own largest bit node and
+to VCM (its own top plates), 0.8 fF to o2 (the next branch's stage-two capacitor, whose top
+plates m1 is), 0.7 fF to m2 along the pinwheel, 0.6 fF to the stage-one resistor node beside
+its heads, and 1.4 fF to the trim lines, most of it to G2 and G3. An estimate from the shapes
+of the m1 net alone (the kit's Magic area and perimeter coefficients to substrate, so without
+the coupling, on the drawing of run23) gives 2.8 fF for the next branch's top plates and their
+TopMetal1 strap (about 22 um long), 2.8 fF for the stage-one fixed plate's bottom with the
+Metal5 lead to the pinwheel, 2.6 fF for the Metal1 of the four switch sources and three
+resistor heads, 1.6 fF for the Metal3 switch strap and its risers and 0.9 fF for the Metal4
+jumper. On o1 the largest parts are the 20 um Metal5 lead from band A to the output capacitor
+in band C and the output capacitor's own top plate. The output nodes are mostly the Cc bottom
+plates (about 6 fF of their 8.8 fF). Closing the row needs a new trimmed capacitor (plates
+clustered round the fixed plate with the switches led to them, straps a few um long) and the
+output capacitor next to stage two, which this round did not attempt.
 
 HPP and HPN carry 16.1 fF (15.2 fF before), the high-pass lane adding more than the hanging
 plates took off, and LPP and LPN 12.1 fF (14.5 fF before). AP and BP carry 2.0 fF more than AN
@@ -160,9 +163,9 @@ and BN, from the replica rows under their capacitors and the riser tracks along 
 LOP carries 0.7 fF more than LON. With the divider's VDD lead at its outer end the two differed
 by 1.7 fF (1.5 fF of VDD on LOP against 1.0 fF of VKEEP on LON).
 
-rc_trim on the same run reads 3.41 % at tt (code 7), 4.83 % at slow (code 3) and 3.80 % at fast
+rc_trim on the same run reads 3.41 % at tt (code 7), 4.84 % at slow (code 3) and 3.83 % at fast
 (code 12), with the fixed capacitors still centred on an earlier drawing. At tt the shifter
-reads 136.4 and 23.2 ps, stage one of both filters 64.4 ps and stage two 54.1 ps, against
+reads 136.4 and 23.2 ps, stage one of both filters 64.5 ps and stage two 54.1 ps, against
 139.6, 24.0, 62.4 and 54.0 ps. The switch changes also moved each filter switch's longer
 Metal1 path to its bit node, which the code table absorbs.
 
@@ -218,7 +221,8 @@ Met in this round, each found by `signoff run` on the private copy (build/layout
 - The filter nodes stay far from 10 fF: the m1 estimate above shows no part larger than about
   3 fF, and each change that fits the present trimmed capacitor saved 0.02 to 0.7 fF. Thinner
   Metal1 risers on the switches (run23) and thinner trim-line leads to the spines (run22) saved
-  only 0.02 and 0.03 fF.
+  only 0.02 and 0.03 fF, and starting the lower VSS line at its first tap as well (run27) saved
+  0.01 fF, so that line still runs the group's width.
 - The script was shortened only by its netlist reader and dead returns (1101 to 1075 lines,
   checked by an XOR of the GDS before and after), and the node changes added lines again. Most
   of its length is the trimmed capacitor, the branch and the shifter half, which a shorter form
@@ -226,10 +230,10 @@ Met in this round, each found by `signoff run` on the private copy (build/layout
 
 ## Open
 
-- The filter nodes carry 14.6 to 16.8 fF against the 10 fF of the architecture's budget. The
+- The filter nodes carry 14.4 to 16.5 fF against the 10 fF of the architecture's budget. The
   next step is a compact trimmed capacitor (above).
 - HPP and HPN carry 1.0 fF more than before, AP and BP 2.0 fF more than AN and BN, and LOP
   0.7 fF more than LON.
 - rc_trim misses by the capacitors' centring, which the cells carry.
-- The script has 1091 lines against the aim of 700.
+- The script has 1099 lines against the aim of 700.
 - The `lo` bench has not been run on this drawing.
