@@ -223,6 +223,8 @@ Met in this round, each found by `signoff run` on the private copy (build/layout
   Metal1 risers on the switches (run23) and thinner trim-line leads to the spines (run22) saved
   only 0.02 and 0.03 fF, and starting the lower VSS line at its first tap as well (run27) saved
   0.01 fF, so that line still runs the group's width.
+- Out ports at 3.0 um (run28) gave m 0.04 fF more, and in ports at 6.5 um (run29) gave o
+  0.08 fF more, so the pinwheel stays at 2.2 and 5.5 um.
 - The script was shortened only by its netlist reader and dead returns (1101 to 1075 lines,
   checked by an XOR of the GDS before and after), and the node changes added lines again. Most
   of its length is the trimmed capacitor, the branch and the shifter half, which a shorter form
