@@ -170,7 +170,7 @@ With the compact-array sizes the tank swings further at ff_wcs, and the 4 um pai
 tail fingers read 1.680 V there (2.5 GHz, code 0, build/circuit/runs/w4_dv_ffwcs). The pair
 went to 6 um on 16 fingers a side, so it needs less VGS and XTC sits higher, and the halves
 to 0.9 um, which holds -G at 45 %. That reads 1.582 V at ff_wcs and 1.558 V at fast (both
-2.5 GHz, build/circuit/final2/dv). A 12 ohm rppd from VDD to the inductors with a
+2.5 GHz, build/circuit/final2/dvall). A 12 ohm rppd from VDD to the inductors with a
 decoupling MIM took 63 mV off as well, but cost 3 to 5 % of swing, and was not kept.
 
 ## Figures so far
@@ -248,11 +248,11 @@ compact-array sizing read 45.5 % by the same deck.
 ## Open points
 
 - Device voltages on the cells of the compact-array sizing, `signoff sim
-  build/circuit/sch.toml device_voltage --corner fast_hot,slow_cold,fast,ff_wcs --at
-  flo=2.5e9,3.0e9` (build/circuit/final/dv): mos_v_max is at most 1.602 V (ff_wcs,
-  2.5 GHz), gate_bulk_v_max at most 1.984 V (fast, 2.5 GHz), the lowest off trim node
-  0.325 V (slow_cold) and the largest off-switch VGS 0.9 mV. The 1.602 V leaves 48 mV to
-  the rating, and the cross pair's gate against its grounded bulk is 0.33 V over it.
+  build/circuit/sch.toml device_voltage --samples 0` at the rows' corners
+  (build/circuit/final2/dvall): mos_v_max is at most 1.582 V (ff_wcs, 2.5 GHz),
+  gate_bulk_v_max at most 1.865 V (fast_hot, 2.5 GHz), the lowest off trim node 0.325 V
+  (slow_cold) and the largest off-switch VGS 0.84 mV. The 1.582 V leaves 68 mV to the
+  rating, and the cross pair's gate against its grounded bulk is 0.21 V over it.
 - The swing misses the 275 mV budget at ss_bcs and at fast_hot with 1.08 V, by up to
   0.5 dB at 3.0 GHz (see the figures above). Every tail milliampere and the 0.15 mW power
   margin are spent, so the rest has to come from the drawn array's own loads.

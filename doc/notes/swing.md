@@ -114,7 +114,9 @@ Other rows on the same cells:
 | row | figure | worst | where | run |
 |---|---|---|---|---|
 | h3, h3_low_supply | h3_pct | 0.77 % | fast_hot at 1.08 V, 2.5 GHz | build/circuit/final2/h3 |
-| mos_voltage | mos_v_max | 1.582 V | ff_wcs, 2.5 GHz (fast: 1.558 V), codes 3, 0 and 15 | build/circuit/final2/dv |
+| mos_voltage, mos_voltage_low_supply | mos_v_max | 1.582 V | ff_wcs, 2.5 GHz (1.325 V at fast_hot with 1.08 V) | build/circuit/final2/dvall |
+| offnode, offnode_low_supply | offnode_min_v | 0.325 V | slow_cold, 2.5 GHz | build/circuit/final2/dvall |
+| off_vgs, off_vgs_low_supply | off_vgs_max_v | 0.84 mV | fast_hot, 3.0 GHz | build/circuit/final2/dvall |
 | rc_trim | tau_err_pct | 2.25 % | slow (tt 1.63 %, fast 1.90 %) | build/circuit/final2/rc |
 | no_osc, no_osc_low_supply | osc_mvpp | 3.9e-8 mV, the numerical floor | fast_hot at 1.08 V | build/circuit/final2/off |
 | model | err_deg | 0.068 deg | tt, 2.75 GHz | build/circuit/final2/model |
@@ -179,15 +181,16 @@ Four attempts that failed on another row:
   (.ac of each lo_tcap at 2.75 GHz, `build/circuit/x/tcap`). The table that maps the
   replica to a code assumes 2 %, so the slow corner would be trimmed wrong. At 0.5 of the
   width the step was 1.87 % at ss, at 0.4 it is 1.78 %, against 1.99 % before.
-- W0 read 1.680 V between drain and source of the off cross-pair device at ff_wcs, 2.5 GHz,
+- W0 with Cc 700 fF and the 20 kohm bias read 1.680 V between drain and source of the off cross-pair device at ff_wcs, 2.5 GHz,
   code 0 (`signoff sim ... device_voltage --corner ff_wcs`, build/circuit/runs/w4_dv_ffwcs),
   over the 1.65 V rating. A 12 ohm rppd with a decoupling MIM between VDD and the inductors
   took it to 1.609 V but cost 3 to 5 % of swing (X1). The 6 um cross pair on 16 tail
-  fingers with 0.9 um halves holds -G where it was and reads 1.630 V (Y2).
+  fingers with 0.9 um halves holds -G where it was and read 1.630 V in the exploration deck
+  (Y2).
 - The 56 fF trap of U3 to Z0 let the third harmonic at the filter inputs reach 1.46 % at
   fast, 1.42 % at slow_cold and 1.24 % at tt, all at 3.0 GHz (build/circuit/final/h3). The
   trap's inductor resonates with the tank's capacitance above the zero, and that pole
-  came down towards 9 GHz. The filters, now of higher impedance, also damp it less: the
+  came down towards 9 GHz. The filters, now of higher impedance, also damp it less, and the
   old 64 fF trap still read 1.14 % at fast, 3.0 GHz. A 72 fF trap on 4.86 nH with its zero
   at 8.5 GHz holds it under 0.8 %, at about 3 % of swing at 3.0 GHz.
 - After the filter resize the stages read 6 to 8 % short in rc_trim at slow (8.3 %,
