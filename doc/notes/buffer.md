@@ -250,9 +250,9 @@ compact-array sizing read 45.5 % by the same deck.
 - Device voltages on the cells of the compact-array sizing, `signoff sim
   build/circuit/sch.toml device_voltage --samples 0` at the rows' corners
   (build/circuit/final2/dvall): mos_v_max is at most 1.582 V (ff_wcs, 2.5 GHz),
-  gate_bulk_v_max at most 1.865 V (fast_hot, 2.5 GHz), the lowest off trim node 0.325 V
+  gate_bulk_v_max at most 1.969 V (ff_wcs, 2.5 GHz), the lowest off trim node 0.325 V
   (slow_cold) and the largest off-switch VGS 0.84 mV. The 1.582 V leaves 68 mV to the
-  rating, and the cross pair's gate against its grounded bulk is 0.21 V over it.
+  rating, and the cross pair's gate against its grounded bulk is 0.32 V over it.
 - The swing misses the 275 mV budget at ss_bcs and at fast_hot with 1.08 V, by up to
   0.5 dB at 3.0 GHz (see the figures above). Every tail milliampere and the 0.15 mW power
   margin are spent, so the rest has to come from the drawn array's own loads.
