@@ -1,7 +1,7 @@
 * lo_tcap_hp: high-pass series capacitor, 4-bit trim, switched on the LO pin side
 .subckt lo_tcap_hp A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
-* fixed part re-centred on the extraction (-54 fF): gate-node wiring and the drawn coupling
-xfixed A B cap_cmim w=20.45u l=20.45u
+* fixed part centred by rc_trim on the extraction of the compact array
+xfixed A B cap_cmim w=20.79u l=20.79u
 
 * binary bits
 * Switches sit on the pin side, which is held near VDD/4, so they see full gate

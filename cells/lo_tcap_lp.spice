@@ -1,7 +1,7 @@
 * lo_tcap_lp: low-pass shunt capacitor, 4-bit trim, switched to VSS
 .subckt lo_tcap_lp A G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
-* fixed part centred on the schematic with the gate wiring of the extraction
-xfixed A VSS cap_cmim w=9.24u l=9.24u
+* fixed part centred by rc_trim on the extraction of the compact array
+xfixed A VSS cap_cmim w=9.76u l=9.76u
 
 * binary bits
 * Steps are 9.8 fF, 2 % of the section with Cin, scaled up because the

@@ -1,9 +1,9 @@
 * lo_tcap_ppf1: first polyphase stage capacitor, 4-bit trim
 .subckt lo_tcap_ppf1 A B G0 G1 G2 G3 GB0 GB1 GB2 GB3 VKEEP VSS
 * The stage went from two units to 2.5, so every plate shrank with it and a
-* code still moves tau by the same share. Centred on the schematic with
-* 10 fF on each filter node, which lacks the drawn coupling across a branch.
-xfixed A B cap_cmim w=7.84u l=7.84u
+* code still moves tau by the same share. Fixed part centred by rc_trim on
+* the extraction of the compact array (-3.6 fF for its wiring).
+xfixed A B cap_cmim w=7.69u l=7.69u
 
 * binary bits, switched on the stage output side
 xcap0 A x0 cap_cmim w=1.18u l=1.18u
