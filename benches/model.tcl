@@ -26,8 +26,28 @@ namespace eval model {
     # harmonic against its gate level
     variable lower_amp 0.36
 
-    # Lone copies of the filter input coupling and of Cc, read at the corner
-    variable probes {c_couple {w=20u l=20u} c_output {w=14.14u l=14.14u}}
+    # rppd units in each polyphase stage's resistor, as in cells/lo_ppf.spice
+    variable stage_units {2.5 4}
+
+    # Lone copies of the filter input coupling and of Cc, sized from the filter's
+    # schematic and read at the corner
+    variable probes {c_couple xcouple_p c_output xcc_1}
+}
+
+# Size of a capacitor of lo_ppf as its cap_cmim parameters
+proc model::probe_size {instance} {
+    set cells [netlist::read [list [file join [spice::root] cells lo_ppf.spice]]]
+    lassign [dict get $cells lo_ppf] ports body
+    foreach words $body {
+        if {[lindex $words 0] eq $instance} {
+            set size [lsearch -all -inline -regexp [lrange $words 1 end] {^[wl]=}]
+            if {[llength $size] != 2} {
+                error "capacitor $instance of lo_ppf has no w and l"
+            }
+            return $size
+        }
+    }
+    error "lo_ppf has no capacitor $instance"
 }
 
 # Blocks at lo_array's own pins: the array, both buffers, the bias, the top's
@@ -117,9 +137,9 @@ proc model::passive_deck {dir} {
     puts $fd [model::assembly]
     puts $fd "xsource lop lon 0 lo_source amp=0 acmag=1"
     puts $fd "iforce 0 rrep [trim::test_current]"
-    dict for {name size} $model::probes {
+    dict for {name instance} $model::probes {
         puts $fd "vprobe_$name probe_$name 0 dc 0 ac 1"
-        puts $fd "xprobe_$name probe_$name 0 cap_cmim $size"
+        puts $fd "xprobe_$name probe_$name 0 cap_cmim [model::probe_size $instance]"
     }
     rc_trim::injection_sources $fd $save
     puts $fd $spice::options
@@ -316,8 +336,9 @@ proc model::fit_nodes {plot unit c1 c2 path c_output} {
     variable pi
     variable shifter_flo
     set omega [expr {2 * $pi * $shifter_flo}]
-    set g1 [list [expr {1.0 / (2 * $unit)}] 0.0]
-    set g2 [list [expr {1.0 / (3 * $unit)}] 0.0]
+    lassign $model::stage_units units1 units2
+    set g1 [list [expr {1.0 / ($units1 * $unit)}] 0.0]
+    set g2 [list [expr {1.0 / ($units2 * $unit)}] 0.0]
     set y1 [list 0.0 [expr {$omega * $c1}]]
     set y2 [list 0.0 [expr {$omega * $c2}]]
     set ycc [list 0.0 [expr {$omega * $c_output}]]
@@ -443,7 +464,7 @@ proc model::passive_params {dir replica_v} {
         set taus [rc_trim::taus $shifter [raw::read ${stem}_sweep.raw] $injected]
         lassign [model::fit_hp $shifter [expr {2.0 * $unit / 3.0}]] hp($code) hp_node($code)
         lassign [model::fit_lp $shifter [expr {$unit / 3.0}]] lp($code) block($code)
-        foreach section {a1 a2 b1 b2} units {2 3 2 3} {
+        foreach section {a1 a2 b1 b2} units [concat $model::stage_units $model::stage_units] {
             set c($section,$code) [expr {[lindex [dict get $taus $section] 0] * 1e-12 / ($units * $unit)}]
         }
         foreach path {a b} {

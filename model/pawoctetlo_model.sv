@@ -42,7 +42,9 @@ module pawoctetlo_model (
     localparam real SOURCE_C = 20e-12;
     localparam real PIN_BIAS_R = 5.0e3;
     localparam real LP_BIAS_R = 20.0e3;
-    localparam real FILTER_BIAS_R = 10.0e3;
+    localparam real FILTER_BIAS_R = 20.0e3;
+    localparam real STAGE1_UNITS = 2.5;
+    localparam real STAGE2_UNITS = 4.0;
 
     real   p [0:COUNT-1];
     string names [0:COUNT-1];
@@ -396,8 +398,8 @@ module pawoctetlo_model (
                           output real yinr, yini);
         real g1, y1, g2, y2, ym, yo_r, yo_i, ylr, yli, ycc, sr, si, tr, ti;
         integer r, node_bits;
-        g1 = 1.0 / (2.0 * p[R_UNIT]);
-        g2 = 1.0 / (3.0 * p[R_UNIT]);
+        g1 = 1.0 / (STAGE1_UNITS * p[R_UNIT]);
+        g2 = 1.0 / (STAGE2_UNITS * p[R_UNIT]);
         y1 = omega * trimmed(stage1);
         y2 = omega * trimmed(stage2);
         node_bits = node == NODE_A ? NODE_BIT_A : NODE_BIT_B;
@@ -493,8 +495,8 @@ module pawoctetlo_model (
 
         tau_hp_s = r_hp * (c_s + shaped(BUFFER_A + C_IN) + trimmed(HP_NODE, HP_NODE_BIT));
         tau_lp_s = r_lp / (1.0 / (c_lp + shaped(BUFFER_B + C_IN)) + 1.0 / c_block);
-        tau_ppf1_s = p[R_UNIT] * (trimmed(A1_BASE) + trimmed(B1_BASE));
-        tau_ppf2_s = 1.5 * p[R_UNIT] * (trimmed(A2_BASE) + trimmed(B2_BASE));
+        tau_ppf1_s = STAGE1_UNITS * p[R_UNIT] * (trimmed(A1_BASE) + trimmed(B1_BASE)) / 2.0;
+        tau_ppf2_s = STAGE2_UNITS * p[R_UNIT] * (trimmed(A2_BASE) + trimmed(B2_BASE)) / 2.0;
 
         // high-pass branch: series C into R to VB beside the gate
         cinv(1.0 / r_hp + yar, yai, zr, zi);
