@@ -689,6 +689,15 @@ class Tile:
         if not self.driven:
             stack(in_x, in_y, "Metal2", "Metal3")
             vwire("Metal2", in_x, in_y, vcm_y)
+
+            # A VCM wall between the input capacitor and the output capacitor stands where the
+            # driven branches see n1 or n3 on their resistor side, so o faces VCM there instead.
+            edge = Cap(devices(re.escape(self.path) + r"/xcouple_\w")[0]).cw / 2 + 0.02
+            wall = (edge + 1.64, in_y + 2.46, edge + 3.28, self.cc.tm1[3] + 1.0)
+            wx = snap((wall[0] + wall[2]) / 2)
+            box("TopMetal1", *wall)
+            stack(wx, wall[1] + 0.82, "Metal2", "TopMetal1")
+            vwire("Metal2", wx, wall[1] + 0.82, vcm_y)
             return
 
         # the previous branch's input is VCM: its strap to the VCM line

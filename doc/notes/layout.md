@@ -172,6 +172,57 @@ Metal1 path to its bit node, which the code table absorbs.
 Not run on this drawing: the `lo` bench and every other row of `signoff/pawoctetlo.toml`,
 because that configuration reads `build/layout/lo_array.gds`, which this round did not write.
 
+## Input coupling of the o nodes
+
+Branches 1 and 3 take their resistor input from n1 or n3 and their stage-one capacitor input
+from VCM, and branches 2 and 4 the other way round. The input capacitor stands between the
+output capacitors of branches 1 and 2 (and 3 and 4), so on the first extraction every o node
+coupled about 0.6 fF to the n plate, which is the resistor side in branches 1 and 3 but the
+capacitor side in 2 and 4. That left the even outputs 0.65 degree early at tt and 2.75 GHz, and
+the `model` row at 0.67 degree. The undriven branches now carry a VCM wall in TopMetal1 between
+the input capacitor and the output capacitor, 1.64 um wide and 1.64 um off the input plate,
+from 2.46 um above the first unit's pin to 1 um above the output plate, tied down to the band's
+VCM line in Metal2. So o2 and o4 face VCM, their own resistor-side input, about where o1 and o3
+face n1 or n3.
+
+Coupling of each o node to the two inputs in fF (filter A; filter B is the same):
+
+| node | resistor side before | capacitor side before | resistor side now | capacitor side now |
+|---|---|---|---|---|
+| o1 (n1, VCM) | 0.62 | 0.65 | 0.62 | 0.65 |
+| o2 (VCM, n1) | 0.08 | 1.00 | 0.99 | 0.57 |
+| o3 (n3, VCM) | 0.62 | 0.65 | 0.62 | 0.65 |
+| o4 (VCM, n3) | 0.08 | 1.00 | 0.99 | 0.57 |
+
+The m nodes were already even in the branch's own terms (0.17 and 1.04 fF on m1, 0.20 and 1.02 fF
+on m2) and did not change. With the wall, o2 and o4 carry 15.16 fF against 14.90 fF on o1 and
+o3, n1 and n3 15.22 fF (14.47 before), and the largest node is still m2 at 16.44 fF, so
+`node_caps.branch_spread_ff` reads 0.26 fF. Area, DRC, LVS and the planted fault are unchanged.
+
+| run | err_deg | first four transistor steps (deg) |
+|---|---|---|
+| before (build/lead/model1, on build/lead/array_rc3) | 0.669 | 45.18, 44.32, 45.17, 45.30 |
+| VCM wall (build/layout3/model6) | 0.094 | 45.18, 44.89, 45.17, 44.73 |
+
+The array was drawn with `LO_ARRAY_GDS=build/layout3/lo_array.gds klayout -zz -r
+layout/lo_array.py` and checked by `signoff run build/layout3/lo_array.toml --out
+build/layout3/final`, a copy of `signoff/lo_array.toml` whose layout and fault build use that
+file. The model bench ran as `signoff sim build/layout3/pawoctetlo.toml model --corner tt --at
+flo=2.75e9 --samples 0 --out build/layout3/model6`, a copy of `signoff/pawoctetlo.toml` whose
+lo_array layout is the same drawing. The model's own steps are 45.17, 44.98, 45.16 and
+44.69 degrees.
+
+Three attempts went the wrong way, which shows that the wall has to sit on the undriven side:
+
+| run | change | o1 resistor, capacitor side | o2 resistor, capacitor side | err_deg |
+|---|---|---|---|---|
+| layout3/run3, model3 | a VCM wall in the driven branches, the bias resistor's n end in Metal3, an n1 dummy of the VCM strap lead | 0.17, 1.56 | 0.08, 1.13 | 1.30 |
+| layout3/run4, model4 | the same without the wall | 0.61, 0.65 | 0.08, 1.13 | 0.77 |
+| layout3/run5, model5 | the same without the dummy's via stack | 0.61, 0.65 | 0.08, 1.13 | 0.76 |
+
+A wall on the stage-one strap's net in every branch (run1, n1 in branches 2 and 4) evened the
+table but put n1 at 18.86 fF.
+
 ## Failures met
 
 Traps of earlier drawings that the script still has to respect:
