@@ -6,9 +6,10 @@
 xin_p OUTN INP TAIL VSS sg13_lv_nmos w=44u l=0.13u ng=22 as=7.2p ad=7.2p ps=15.2u pd=11.2u
 xin_n OUTP INN TAIL VSS sg13_lv_nmos w=44u l=0.13u ng=22 as=7.2p ad=7.2p ps=15.2u pd=11.2u
 
-* 3.475 mA tail, 139 fingers of 25 uA
-* The power left at tt goes here, since the pair is gm-limited at ss, 125 C.
-xtail TAIL NBIAS VSS VSS sg13_lv_nmos w=278u l=0.26u ng=139 as=48.0p ad=47.3p ps=141u pd=139u
+* 3.375 mA tail, 135 fingers of 25 uA
+* The power left at tt goes here, since the pair is gm-limited at ss, 125 C,
+* less 0.25 mW kept for the mirrors' mismatch (3.3 % sigma of the supply current).
+xtail TAIL NBIAS VSS VSS sg13_lv_nmos w=270u l=0.26u ng=135 as=46.6p ad=45.9p ps=137u pd=135u
 
 * Cgd neutralization, each gate to the output in phase with it
 xneut_p INP OUTP cap_cmim w=3.54u l=3.54u
