@@ -10,13 +10,13 @@ receiver (RF 5 to 6 GHz), whose npn13G2 switching pairs it drives directly. It r
 The LO enters at LOP/LON and is split by an RC shifter into a high-pass (CR) and a low-pass
 (RC) path. At the shifter's design frequencies (1.14 and 6.64 GHz) the two paths are 45
 degrees apart across the band, with nearly equal amplitude at 2.75 GHz. Each path drives a
-limiting buffer: a 44 um NMOS pair on a 3.05 mA tail, shunt-peaking inductors of Q 8 to
-VDD, a degenerated cross-coupled NMOS pair on its own 0.8 mA tail that sharpens the limiting,
-and a series-LC trap across the outputs that holds the third harmonic under 1 %. Each buffer
-feeds a two-stage RC polyphase filter (stages at 2.55 and 2.95 GHz), which makes four
-quadrature phases. Path A (from the high-pass branch) gives OUT0, OUT2, OUT4 and OUT6 at 0,
+limiting buffer: a 44 um NMOS pair on a 3.475 mA tail, shunt-peaking inductors of 9.5 nH
+and Q 8 to VDD, a degenerated cross-coupled NMOS pair on its own 0.8 mA tail that sharpens
+the limiting, and a series-LC trap across the outputs that holds the third harmonic under
+1 %. Each buffer feeds a two-stage RC polyphase filter (stages at 2.55 and 2.95 GHz, 572
+and 915 ohm) through 1.0 pF, which makes four quadrature phases. Path A (from the high-pass branch) gives OUT0, OUT2, OUT4 and OUT6 at 0,
 90, 180 and 270 degrees, and path B gives OUT1, OUT3, OUT5 and OUT7 at 45, 135, 225 and
-315 degrees. Every output leaves through 300 fF, so the mixer sets its own base bias.
+315 degrees. Every output leaves through 700 fF, so the mixer sets its own base bias.
 
 Every resistor is a copy of one rppd unit, and every time constant is set by a capacitor.
 The rppd sheet resistance spreads by +-10 % and moves each pole by as much, which would
@@ -54,10 +54,10 @@ schematic.
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground, shared by the buffers and the replica |
 | LOP, LON | input | differential LO, AC-coupled off chip; the pins sit at VDD/4 through 5 kohm each |
-| IBIAS | input | 50 uA from a source tied to VDD; the buffers' tails are 61 and 16 times it |
+| IBIAS | input | 50 uA from a source tied to VDD; the buffers' tails are 69.5 and 16 times it |
 | TRIM0 to TRIM3 | input | trim code, TRIM3 the MSB; 0 or VDD, from the trim register |
 | RREP | analog | top of the replica resistor, whose bottom is VSS; production test only, leave open in use |
-| OUT0 to OUT7 | output | eight phases, OUTk at k times 45 degrees, each through 300 fF into a mixer base |
+| OUT0 to OUT7 | output | eight phases, OUTk at k times 45 degrees, each through 700 fF into a mixer base |
 
 OUT0/OUT4, OUT1/OUT5, OUT2/OUT6 and OUT3/OUT7 are the four differential pairs, one for each
 mixer switching pair.
