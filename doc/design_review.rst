@@ -327,3 +327,132 @@ runs of ``doc/notes/buffer.md`` (build/lead/vE).
      - minor
      - Not fixed: a figure taken on the schematic array must say so.
      - ``signoff/pawoctetlo.toml`` (layout key of lo_array).
+
+Review of the drawn array
+-------------------------
+
+The landed project with the first drawn array was run again in a clean clone, and its worst
+cases were read on the extraction (design review of the drawn array, cases W1 to W5). W1 to
+W3 were worked on with the compact array and the resized circuit; W4 and W5 are open. The
+figures in the fix column come from ``signoff run signoff/pawoctetlo.toml`` on commit
+b90664d (build/lead/full1) unless they name another run; the README names the CI run that
+holds the committed figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The drawn filters took 2.8 dB of swing: 202 mV at ss_bcs, 3.0 GHz, code 12, with
+       25 to 38 fF on every filter node, and the tanks peaked at 2.50 to 2.65 GHz.
+     - serious
+     - Filters at 2.5 and 4 rppd units with smaller plates and switches at 0.4 of their
+       width, 1.0 pF input coupling on 20 kohm, Cc 700 fF, tail 135 fingers, 9.5 nH load
+       and a 72 fF trap (``doc/notes/swing.md``); the array redrawn from an explicit
+       floorplan, 198.8 x 196.1 um. The swing is at least 294 mV at every corner and
+       crossing (297.1 mV at fast_hot, 1.08 V, 3.0 GHz in build/lead/full1, 294.5 mV with
+       the 135-finger tail in build/lead/fh108_3000_t135). The filter nodes carry 14.5 to
+       16.4 fF, not the 10 fF budgeted.
+     - ``swing`` and ``swing_low_supply``; ``filter_node`` and ``branch_spread`` of
+       ``signoff/lo_array.toml`` (``filter_node`` open in ``signoff/pending``).
+   * - W2
+     - Phase error 2.80 deg at fast_hot, 2.5 GHz, with the gate ratio at -0.6 dB and 0.53
+       deg from wiring that differed branch to branch.
+     - serious
+     - Branches drawn once and mirrored; the LP blocking capacitor at 2.0 pF (5.5 times
+       the LP shunt, under the architecture's 10 times, so the LP gate drops by 0.55 dB);
+       a VCM wall in the undriven branches so that every o node faces its own
+       resistor-side input. Gate ratio after trim at 2.5 GHz 0.01 to 0.13 dB
+       (build/lead/sb). Worst phase error 2.42 deg at fast, 3.0 GHz before the wall;
+       the mismatch run at fast_hot was not made.
+     - ``gate_ratio`` (a row at every corner), ``gate_ratio_band`` reported,
+       ``phase_err``; the mismatch run at fast_hot stays open.
+   * - W3
+     - Half the outputs carry 2.6 to 3.0 % second harmonic in common mode, which the pair
+       timing hides (4.77 deg single-ended at fast_hot, 2.5 GHz).
+     - serious
+     - Cause found (``doc/notes/second_harmonic.md``): the input pair's tail puts 2f on the
+       tank in common mode, it enters each filter on one input pair and reaches o2/o4 by
+       paths that add, and the mixer's own base current adds its part. Not removed: a
+       common-mode notch in each buffer was tried on the earlier circuit (3.02 to 1.21 %
+       at fast_hot, 2.5 GHz) but not taken over, and the higher filter impedance raised
+       the mixer's part, to 6.4 % at ss_bcs_cold, 2.5 GHz.
+     - Reported rows ``phase_err_se``, ``h2_out``, ``h2_cm`` at every corner. The removal
+       stays open.
+   * - W4
+     - Start-up after a supply ramp is slow on path B and never stated.
+     - serious
+     - Open.
+     - No bench yet.
+   * - W5
+     - The production chain's tests miss slips in the code that drives and reads the part.
+     - serious
+     - Open.
+     - No test yet.
+
+Review of the resized circuit
+-----------------------------
+
+The cells as changed for the compact array (``git diff 783ea05 b90664d -- cells/``) were read
+by a reviewer with no part in them, who ran the project's benches on the extraction of that
+commit's drawing and private decks under build/review (lo at tt, fast_hot and fast at
+3.0 GHz, ss_bcs_cold at 2.5 GHz, lo at tt, 3.0 GHz on the schematic, lo_off at fast,
+device_voltage at ff_wcs, rc_trim at every corner, third_harmonic at every corner,
+shifter_buffers at ss_bcs_cold and fast_hot, .ac runs of each lo_tcap and of the buffer
+admittance, 21 mismatch operating points of the bias and buffers). Not run by the reviewer:
+lo at the other corners, device_voltage at fast and fast_hot, replica_read, model,
+buffer_ppf_loss, any start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Each filter's 90 degree step reads about 1.2 deg off at 3.0 GHz on the extraction
+       (88.78 / 91.21 deg at tt), 0.57 deg on the schematic: phase error 2.42 deg at fast,
+       3.0 GHz, and the stretch row at tt missed (1.89 deg). The model row read 0.67 deg.
+     - serious
+     - The drawn part: o2 and o4 coupled 1.00 fF to n1 and 0.08 fF to VCM where o1 and o3
+       saw 0.62 and 0.65 fF. A VCM wall in branches 2 and 4 evens it, and the model row
+       reads 0.094 deg on that drawing (build/layout3/model6). The schematic part, which
+       the reviewer traced to third harmonic at the bases of pairs 0 and 1 only, is open.
+     - ``model`` and ``phase_err``; ``phase_err_stretch`` reported.
+   * - E2
+     - Common-mode second harmonic at the bases roughly doubled, to 6.4 % at ss_bcs_cold.
+     - serious
+     - Open (W3).
+     - ``h2_cm`` reported.
+   * - E3
+     - R_on C_bit of the filter switches is 4.5 to 5.5 ps at tt and up to 18 ps at ss,
+       against 5 % of tau (3.1 ps); the switch residue spreads -0.69 to +0.22 % over the
+       MOS corners against a budget of 0.4 %. No row fails.
+     - minor
+     - Not fixed: wider upper bits cost swing on the stage nodes.
+     - ``rc_trim``; no row holds ss MOS with the resistors at bcs.
+   * - E4
+     - The stage-2 LSB weighs 0.87 % instead of 2 %, so steps alternate 0.8 and 3.5 %
+       and quantisation reaches 1.8 % (existed before). The worst scanned case is 2.30 %.
+     - minor
+     - Not fixed; ``doc/trim_temperature.md`` was not rerun on the new circuit.
+     - ``rc_trim``.
+   * - E5
+     - Power is 9.85 mW at tt with a supply-current sigma of 3.3 % from the single
+       reference device: 5 of 20 seeds would exceed 10 mW.
+     - minor
+     - Tail 139 to 135 fingers: 9.64 mW at tt (build/lead/tt_2750_t135). The spread stays.
+     - ``power`` (nominal).
+   * - E6
+     - The datasheet and the temperature record described the earlier circuit.
+     - minor
+     - The datasheet's circuit text follows the cells; the temperature record is stale.
+     - None.
