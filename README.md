@@ -95,9 +95,11 @@ is not released.
 
 ## Use
 
-The main bench at typical (2.75 GHz, after trim, no mismatch):
+The main bench at typical (2.75 GHz, after trim, no mismatch). It draws the array from its
+script first, then runs `signoff sim signoff/pawoctetlo.toml lo --corner tt --at flo=2.75e9
+--samples 0` on the extraction:
 
-    signoff sim signoff/pawoctetlo.toml lo --corner tt --at flo=2.75e9 --samples 0
+    make lo
 
 The tests (Tcl measurement and trim, the layout from its script, then the whole sign-off):
 
