@@ -23,8 +23,8 @@ code.
 
 ## Results
 
-The table below is `spec/table.md` of the sign-off run named under it, with the array's own
-row from `signoff/lo_array.toml` in the same run added last. lo_array is simulated from its
+The table below is `spec/table.md` of the sign-off run named under it, with the rows of
+`signoff/lo_array.toml` from the same run added last. lo_array is simulated from its
 extraction (the drawn layout with its wiring and MIM bottom plates), and the buffers and
 bias from their schematics. signoff words the status as "on the schematic" because not every
 block is extracted. "After trim" means the replica was read at 27 C and the procedure's code
@@ -33,65 +33,67 @@ crossings of MOS against passives, and rows marked "fast and hot at 1.08 V" are 
 low-supply crossing.
 
 The datasheet (`doc/datasheet.md`) explains the design, the pins, the trim register's
-protocol and the production read, and gives every figure with its source and run.
+protocol and the production read.
 
-Every row that misses stands in `signoff/pending` with its cause. In short, the drawn
-filter nodes carry 25 to 36 fF of wiring against the 10 fF that the swing margin holds, so
-the swing misses at 3.0 GHz at every corner but ff_wcs, and at ss_bcs across the band. On the schematic with its
-estimates, before the array was drawn and the cross pair's tail cut to 0.8 mA, the swing was
-at least 275.7 mV at every corner and crossing (`doc/crossings.md` names that run).
-The shifter is drawn as two mirrored halves, and every trimmed capacitor is centred on the
-extraction, which the code table is measured on.
+Every binding row is met. One row of the array's own configuration is open in
+`signoff/pending`: the drawn filter nodes carry up to 16.44 fF of wiring and plates, against
+the 10 fF that the architecture budgets, so `signoff/lo_array.toml` ends in SIGNOFF OPEN.
+The swing that budget was set for is met with margin (293.4 mV at worst).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Main function at typical: eight phases in order, adjacent-phase error after trim, 2.75 GHz | at most 3 | 0.20427 | deg | tt flo=2750000000.0 | 0.20427 | 0.20427 | met on the schematic |
-| Main function at every corner: adjacent-phase error after trim, 2.75 GHz | at most 3 | 1.561 | deg | fast_hot flo=2750000000.0 | 0.20427 | 1.561 | met on the schematic |
-| Adjacent-phase error after trim, 2.5 / 2.75 / 3.0 GHz | at most 3 | 2.7991 | deg | fast_hot flo=2500000000.0 | 0.20427 | 2.7991 | met on the schematic |
-| Amplitude imbalance across the eight outputs after trim | at most 1.5 | 0.63089 | dB | slow flo=2500000000.0 | 0.1225 | 0.63089 | met on the schematic |
-| Output swing per pair into the mixer load, 400 mV peak differential in | at least 250 | 202.04 | mV pk diff | ss_bcs flo=3000000000.0 | 202.04 | 355.48 | missed on the schematic |
-| Mismatch spread of adjacent-phase error after trim (mean over samples of the rms over the eight pairs) | at most 1 | 0.31581 | deg | tt flo=2750000000.0, mean of 20 samples | 0.31581 | 0.31581 | met on the schematic |
-| Trimmed RC time constant against nominal, capacitor typical | at most 3 | 2.635 | % | fast | 0.497 | 2.635 | met on the schematic |
-| Buffer ring-down with the LO off (pk-pk differential, last 5 ns of 50 ns) | at most 1 | 4.2931e-08 | mV pk-pk | fast | 3.4598e-08 | 4.2931e-08 | met on the schematic |
-| Supply power at 1.2 V, 2.75 GHz | at most 10 | 9.0565 | mW | tt flo=2750000000.0 | 9.0565 | 9.0565 | met on the schematic |
-| Real-number model against transistors, per adjacent pair, 2.75 GHz | at most 0.5 | 0.13891 | deg | tt flo=2750000000.0 | 0.13891 | 0.13891 | met on the schematic |
+| Main function at typical: eight phases in order, adjacent-phase error after trim, 2.75 GHz | at most 3 | 0.27209 | deg | tt flo=2750000000.0 | 0.27209 | 0.27209 | met on the schematic |
+| Main function at every corner: adjacent-phase error after trim, 2.75 GHz | at most 3 | 1.7449 | deg | ss_bcs_cold flo=2750000000.0 | 0.27209 | 1.7449 | met on the schematic |
+| Adjacent-phase error after trim, 2.5 / 2.75 / 3.0 GHz | at most 3 | 2.2743 | deg | ss_bcs_cold flo=2500000000.0 | 0.27209 | 2.2743 | met on the schematic |
+| Amplitude imbalance across the eight outputs after trim | at most 1.5 | 0.75555 | dB | fast flo=3000000000.0 | 0.040895 | 0.75555 | met on the schematic |
+| Output swing per pair into the mixer load, 400 mV peak differential in | at least 250 | 295.58 | mV pk diff | ss_bcs flo=3000000000.0 | 295.58 | 444.9 | met on the schematic |
+| Mismatch spread of adjacent-phase error after trim (mean over samples of the rms over the eight pairs) | at most 1 | 0.28442 | deg | tt flo=2750000000.0, mean of 20 samples | 0.28442 | 0.28442 | met on the schematic |
+| Trimmed RC time constant against nominal, capacitor typical | at most 3 | 1.376 | % | fast | 0.744 | 1.376 | met on the schematic |
+| Buffer ring-down with the LO off (pk-pk differential, last 5 ns of 50 ns) | at most 1 | 3.783e-08 | mV pk-pk | fast_hot | 1.3559e-08 | 3.783e-08 | met on the schematic |
+| Supply power at 1.2 V, 2.75 GHz | at most 10 | 9.6409 | mW | tt flo=2750000000.0 | 9.6409 | 9.6409 | met on the schematic |
+| Real-number model against transistors, per adjacent pair, 2.75 GHz | at most 0.5 | 0.093565 | deg | tt flo=2750000000.0 | 0.093565 | 0.093565 | met on the schematic |
 | Self-checking bench of the trim register around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Trim register through the stock OpenROAD flow: worst setup slack at slow and fast, 5 % derate | at least 0 | 5.7384 | ns | tt | 5.7384 | 5.7384 | met |
 | Trim register through the stock OpenROAD flow: worst hold slack at slow and fast, 5 % derate | at least 0 | 0.1884 | ns | tt | 0.1884 | 0.1884 | met |
 | Trim register through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Adjacent-phase error after trim at typical (stretch) | at most 1.5 | 1.2735 | deg | tt flo=2500000000.0 | 0.20427 | 1.2735 | met on the schematic (stretch) |
-| Amplitude imbalance before trim (nominal code), reported | no limit | 0.40513 | dB | tt flo=2500000000.0 | 0.089533 | 1.0856 | measured on the schematic (stretch) |
-| Residual RC time-constant error after trim at the capacitor corners, reported | no limit | 12.878 | % | slow_cold | 9.334 | 12.878 | measured on the schematic (stretch) |
-| Output swing per pair into the mixer load, fast and hot at 1.08 V | at least 250 | 205.27 | mV pk diff | fast_hot flo=3000000000.0 vdd=1.08 | 205.27 | 235.16 | missed on the schematic |
-| Adjacent-phase error after trim, fast and hot at 1.08 V | at most 3 | 2.6396 | deg | fast_hot flo=2500000000.0 vdd=1.08 | 0.48759 | 2.6396 | met on the schematic |
-| Amplitude imbalance after trim, fast and hot at 1.08 V | at most 1.5 | 0.41661 | dB | fast_hot flo=2500000000.0 vdd=1.08 | 0.21696 | 0.41661 | met on the schematic |
-| Buffer ring-down with the LO off, fast and hot at 1.08 V | at most 1 | 4.3746e-08 | mV pk-pk | fast_hot vdd=1.08 | 4.3746e-08 | 4.3746e-08 | met on the schematic |
-| Third harmonic at the filter inputs against the fundamental, 2.5 / 2.75 / 3.0 GHz | at most 1 | 0.74964 | % | fast_hot | 0.30796 | 0.74964 | met on the schematic |
-| Third harmonic at the filter inputs, fast and hot at 1.08 V | at most 1 | 0.78455 | % | fast_hot vdd=1.08 | 0.78455 | 0.78455 | met on the schematic |
-| Lowest voltage of any off trim-bit switch node over the LO cycle, after trim and at codes 0 and 15 | at least 0 | 0.33132 | V | slow_cold flo=2500000000.0 | 0.33132 | 0.47049 | met on the schematic |
-| Lowest voltage of any off trim-bit switch node, fast and hot at 1.08 V | at least 0 | 0.35549 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.35549 | 0.36623 | met on the schematic |
-| Largest gate-source voltage of an off trim switch, its lower terminal as source | at most 0.1 | 0.00099065 | V | slow_cold flo=2500000000.0 | 0.00052309 | 0.00099065 | met on the schematic |
-| Largest gate-source voltage of an off trim switch, fast and hot at 1.08 V | at most 0.1 | 0.00076671 | V | fast_hot flo=2500000000.0 vdd=1.08 | 0.00073637 | 0.00076671 | met on the schematic |
-| Largest voltage between gate, drain and source of any thin-oxide MOS | at most 1.65 | 1.6052 | V | ff_wcs flo=2500000000.0 | 1.3341 | 1.6052 | met on the schematic |
-| Largest voltage between gate, drain and source of any thin-oxide MOS, fast and hot at 1.08 V | at most 1.65 | 1.3865 | V | fast_hot flo=2500000000.0 vdd=1.08 | 1.3107 | 1.3865 | met on the schematic |
-| Largest gate-to-bulk voltage of any thin-oxide MOS, reported | no limit | 1.8925 | V | fast_hot flo=2500000000.0 | 1.502 | 1.8925 | measured on the schematic (stretch) |
-| Smallest gate-source voltage of an on trim switch over the LO cycle, reported | no limit | 0.83781 | V | fast_hot flo=2500000000.0 | 0.6284 | 0.8625 | measured on the schematic (stretch) |
+| Adjacent-phase error after trim at typical (stretch) | at most 1.5 | 1.256 | deg | tt flo=3000000000.0 | 0.27209 | 1.256 | met on the schematic (stretch) |
+| Amplitude imbalance before trim (nominal code), reported | no limit | 0.3369 | dB | tt flo=2500000000.0 | 0.13784 | 0.73794 | measured on the schematic (stretch) |
+| Residual RC time-constant error after trim at the capacitor corners, reported | no limit | 10.884 | % | slow_cold | 10.632 | 10.884 | measured on the schematic (stretch) |
+| Output swing per pair into the mixer load, fast and hot at 1.08 V | at least 250 | 293.38 | mV pk diff | fast_hot flo=3000000000.0 vdd=1.08 | 293.38 | 322.95 | met on the schematic |
+| Adjacent-phase error after trim, fast and hot at 1.08 V | at most 3 | 1.8496 | deg | fast_hot flo=2500000000.0 vdd=1.08 | 0.84215 | 1.8496 | met on the schematic |
+| Amplitude imbalance after trim, fast and hot at 1.08 V | at most 1.5 | 0.60514 | dB | fast_hot flo=3000000000.0 vdd=1.08 | 0.19244 | 0.60514 | met on the schematic |
+| Buffer ring-down with the LO off, fast and hot at 1.08 V | at most 1 | 3.8539e-08 | mV pk-pk | fast_hot vdd=1.08 | 3.8539e-08 | 3.8539e-08 | met on the schematic |
+| Third harmonic at the filter inputs against the fundamental, 2.5 / 2.75 / 3.0 GHz | at most 1 | 0.78226 | % | fast | 0.38314 | 0.78226 | met on the schematic |
+| Third harmonic at the filter inputs, fast and hot at 1.08 V | at most 1 | 0.79523 | % | fast_hot vdd=1.08 | 0.79523 | 0.79523 | met on the schematic |
+| Lowest voltage of any off trim-bit switch node over the LO cycle, after trim and at codes 0 and 15 | at least 0 | 0.29529 | V | slow_cold flo=2500000000.0 | 0.29529 | 0.40131 | met on the schematic |
+| Lowest voltage of any off trim-bit switch node, fast and hot at 1.08 V | at least 0 | 0.2842 | V | fast_hot flo=3000000000.0 vdd=1.08 | 0.2842 | 0.28587 | met on the schematic |
+| Largest gate-source voltage of an off trim switch, its lower terminal as source | at most 0.1 | 0.0010844 | V | ff_wcs flo=2500000000.0 | 0.00036942 | 0.0010844 | met on the schematic |
+| Largest gate-source voltage of an off trim switch, fast and hot at 1.08 V | at most 0.1 | 0.00076834 | V | fast_hot flo=3000000000.0 vdd=1.08 | 0.0007647 | 0.00076834 | met on the schematic |
+| Largest voltage between gate, drain and source of any thin-oxide MOS | at most 1.65 | 1.5659 | V | ff_wcs flo=2500000000.0 | 1.3468 | 1.5659 | met on the schematic |
+| Largest voltage between gate, drain and source of any thin-oxide MOS, fast and hot at 1.08 V | at most 1.65 | 1.315 | V | fast_hot flo=2500000000.0 vdd=1.08 | 1.293 | 1.315 | met on the schematic |
+| Largest gate-to-bulk voltage of any thin-oxide MOS, reported | no limit | 1.8564 | V | fast_hot flo=2500000000.0 | 1.5474 | 1.8564 | measured on the schematic (stretch) |
+| Smallest gate-source voltage of an on trim switch over the LO cycle, reported | no limit | 0.8105 | V | fast_hot flo=2500000000.0 | 0.59303 | 0.81402 | measured on the schematic (stretch) |
 | Trim code moved by 1 ohm between the VSS pin and the tester's ground during the replica read | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Replica reading moved by 1 ohm in the VSS return, reported | no limit | 0.0546 | % | tt | 0.0504 | 0.0597 | measured on the schematic (stretch) |
-| Trimmed RC time constant of the drawn array against nominal, capacitor typical | at most 3 | 2.635 | % | fast | 0.497 | 2.635 | met |
+| Adjacent-phase error after trim with each output timed at its own mean, reported | no limit | 2.3919 | deg | tt flo=2500000000.0 | 0.46409 | 4.6045 | measured on the schematic (stretch) |
+| Second harmonic at the bases against the fundamental, largest output, reported | no limit | 3.3386 | % | tt flo=2500000000.0 | 1.8426 | 6.3597 | measured on the schematic (stretch) |
+| Common-mode second harmonic of each pair against its single-ended fundamental, largest pair, reported | no limit | 3.3299 | % | tt flo=2500000000.0 | 1.8398 | 6.3521 | measured on the schematic (stretch) |
+| Gate amplitudes of the two buffers after trim, HP against LP at 2.5 GHz | at most 0.5 | 0.3834 | dB | fast | 0.01506 | 0.3834 | met on the schematic |
+| Gate amplitudes of the two buffers after trim, largest difference over 2.5 to 3.0 GHz, reported | no limit | 0.5886 | dB | tt | 0.2546 | 0.8681 | measured on the schematic (stretch) |
+| Trimmed RC time constant of the drawn array against nominal, capacitor typical | at most 3 | 1.376 | % | fast | 0.744 | 1.376 | met |
+| Largest extracted wiring and plate capacitance on a filter node, coupling included | at most 10 | 16.44 | fF | tt | 16.44 | 16.44 | missed |
+| Largest spread of that capacitance between the branches of one filter stage | at most 0.5 | 0.2646 | fF | tt | 0.2646 | 0.2646 | met |
 
-Run: `.ci/run` in a clean clone of commit 9fa8349 with an empty HOME, 1243 s on 8 cores.
-DRC, LVS and extraction of lo_array passed in the same run; its one open item is the goal
-on its area (75390 um^2 against the 40000 um^2 budget), so `signoff/lo_array.toml` ends in
-SIGNOFF OPEN. The four planted faults were caught: `tail_fingers` by the power row, `replica_jumper_missing` by LVS,
+Run: `.ci/run` in a clean clone of commit 82caf54 with an empty HOME, 1048 s on 8 cores.
+DRC, LVS and extraction of lo_array passed in the same run, and the array is 198.8 x
+196.1 um (38985 um^2, the area goal met). `signoff/pawoctetlo.toml` ended in SIGNOFF PASS
+and `signoff/lo_array.toml` in SIGNOFF OPEN (the filter-node row). The four planted faults
+were caught: `tail_fingers` by the power row, `replica_jumper_missing` by LVS,
 `trim_shift_reversed` by the logic bench and `trim_order` by the model row.
 
-`signoff run signoff/pawoctetlo.toml --release`, run once after `make layout` in a clean
-clone of 9fa8349, ended in SIGNOFF FAIL (exit 1): at the release bars nothing may be open,
-and the swing and swing_low_supply rows are (202.039 and 205.267 mV, the same as in CI).
-The other 26 rows passed and the three faults of that configuration were caught. pawoctetlo
-is not released.
+The release run (`make layout && signoff run signoff/pawoctetlo.toml --release`) was not
+made for this commit. The one made on 9fa8349 ended in SIGNOFF FAIL on the swing rows.
 
 ## Use
 

@@ -3,7 +3,7 @@
 pawoctetlo turns one differential LO at 2.5 to 3.0 GHz into eight phases 45 degrees apart.
 It is a hard macro on IHP SG13G2 for the top-LO sub-harmonic mixer of an automotive V2X
 receiver (RF 5 to 6 GHz), whose npn13G2 switching pairs it drives directly. It runs from
-1.08 to 1.32 V and from -40 to 125 C and takes about 9 mW.
+1.08 to 1.32 V and from -40 to 125 C and takes about 9.6 mW.
 
 ## How it works
 
@@ -42,7 +42,7 @@ VDD/2 by a keeper, so it stays above VSS at the largest filter swing.
 ```
 
 The shifter, both filters, the trim bank, the replica and the output capacitors are drawn
-as one array (`layout/lo_array.py`, 276.7 x 272.5 um). The buffers and the bias are
+as one array (`layout/lo_array.py`, 198.8 x 196.1 um). The buffers and the bias are
 schematic.
 
 ![lo_array](lo_array_layout.png)
@@ -172,7 +172,7 @@ constant of the code picked at each corner is in the performance table and in
 
 ## Performance
 
-Unless a row says otherwise, the figures come from the CI run of commit bf45a6d (`.ci/run`
+Unless a row says otherwise, the figures come from the CI run of commit 82caf54 (`.ci/run`
 in a clean clone, `signoff run signoff/pawoctetlo.toml`), which simulates the extracted
 array with the schematic buffers and bias. signoff words such figures "on the schematic",
 because the buffers are not drawn. "After trim" means that the replica was read at 27 C as
@@ -181,39 +181,51 @@ code 7. The worst case is over the locked corners (tt, slow, fast, slow_cold, fa
 and the project's crossings (ss_bcs, ss_bcs_cold, ff_wcs) at 2.5, 2.75 and 3.0 GHz unless
 the row names its corners.
 
+The phase figures time each output pair by its difference v(OUTk) - v(OUTk+4), as the
+switching pair sees it. The single-ended figure times each output at its own mean, so a
+common-mode second harmonic at the bases moves it and not the pair figure.
+
 | figure | limit | result | where | source | trim |
 |---|---|---|---|---|---|
-| adjacent-phase error | at most 3.0 deg | 2.80 deg | fast_hot, 2.5 GHz | extracted array | after |
-| adjacent-phase error at typical, 2.75 GHz | at most 3.0 deg | 0.20 deg | tt | extracted array | after |
-| adjacent-phase error at typical, over the band (stretch) | at most 1.5 deg | 1.27 deg | tt, 2.5 GHz | extracted array | after |
-| adjacent-phase error at 1.08 V, fast and hot | at most 3.0 deg | 2.64 deg | 2.5 GHz | extracted array | after |
-| mismatch spread of the adjacent-phase error, 20 fixed-seed samples | at most 1.0 deg | 0.32 deg | tt, 2.75 GHz | extracted array, schematic mismatch | after |
-| amplitude imbalance | at most 1.5 dB | 0.63 dB | slow, 2.5 GHz | extracted array | after |
-| amplitude imbalance, reported | none | 1.09 dB | ss_bcs, 2.5 GHz | extracted array | before |
-| swing per pair into the mixer load | at least 250 mV | 202.0 mV (missed) | ss_bcs, 3.0 GHz | extracted array | after |
-| swing per pair at 1.08 V, fast and hot | at least 250 mV | 205.3 mV (missed) | 3.0 GHz | extracted array | after |
-| swing per pair at typical, 2.75 GHz | | 286.9 mV | tt | extracted array | after |
-| trimmed time constant against nominal, capacitor typical | at most 3 % | 2.64 % | fast | extracted array | after |
-| trimmed time constant, -40 to 125 C, resistor corners | at most 3 % | 2.63 % | fast, -40 C | extracted array (`doc/trim_temperature.md`, commit 71dee79) | after |
-| time constant at the capacitor corners, reported | none | 12.9 % | slow_cold | extracted array | after |
-| third harmonic at the filter inputs | at most 1 % | 0.78 % | fast_hot, 1.08 V | extracted array | after |
-| buffer ring-down with the LO off | at most 1 mV pk-pk | 4.4e-8 mV | fast_hot, 1.08 V | extracted array | |
-| supply power at 1.2 V, 2.75 GHz | at most 10 mW | 9.06 mW | tt | extracted array | after |
-| largest voltage on any thin-oxide MOS | at most 1.65 V | 1.605 V | ff_wcs, 2.5 GHz | extracted array | after, codes 0 and 15 |
-| lowest off trim-switch node | at least 0 V | 0.331 V | slow_cold, 2.5 GHz | extracted array | after, codes 0 and 15 |
-| largest gate-source voltage of an off trim switch | at most 0.1 V | 0.001 V | slow_cold, 2.5 GHz | extracted array | after, codes 0 and 15 |
+| adjacent-phase error | at most 3.0 deg | 2.27 deg | ss_bcs_cold, 2.5 GHz | extracted array | after |
+| adjacent-phase error at typical, 2.75 GHz | at most 3.0 deg | 0.27 deg | tt | extracted array | after |
+| adjacent-phase error at typical, over the band (stretch) | at most 1.5 deg | 1.26 deg | tt, 3.0 GHz | extracted array | after |
+| adjacent-phase error at 1.08 V, fast and hot | at most 3.0 deg | 1.85 deg | 2.5 GHz | extracted array | after |
+| adjacent-phase error, each output at its own mean, reported | none | 4.60 deg | worst case | extracted array | after |
+| mismatch spread of the adjacent-phase error, 20 fixed-seed samples | at most 1.0 deg | 0.28 deg | tt, 2.75 GHz | extracted array, schematic mismatch | after |
+| amplitude imbalance | at most 1.5 dB | 0.76 dB | fast, 3.0 GHz | extracted array | after |
+| amplitude imbalance, reported | none | 0.74 dB | worst case | extracted array | before |
+| swing per pair into the mixer load | at least 250 mV | 295.6 mV | ss_bcs, 3.0 GHz | extracted array | after |
+| swing per pair at 1.08 V, fast and hot | at least 250 mV | 293.4 mV | 3.0 GHz | extracted array | after |
+| second harmonic at the bases, largest output, reported | none | 6.36 % | worst case | extracted array | after |
+| second harmonic in common mode, largest pair, reported | none | 6.35 % | worst case | extracted array | after |
+| gate amplitudes of the two buffers, 2.5 GHz | at most 0.5 dB | 0.38 dB | fast | extracted array | after |
+| gate amplitudes over the band, reported | none | 0.87 dB | worst case | extracted array | after |
+| trimmed time constant against nominal, capacitor typical | at most 3 % | 1.38 % | fast | extracted array | after |
+| time constant at the capacitor corners, reported | none | 10.9 % | slow_cold | extracted array | after |
+| third harmonic at the filter inputs | at most 1 % | 0.80 % | fast_hot, 1.08 V | extracted array | after |
+| buffer ring-down with the LO off | at most 1 mV pk-pk | 3.9e-8 mV | fast_hot, 1.08 V | extracted array | |
+| supply power at 1.2 V, 2.75 GHz | at most 10 mW | 9.64 mW | tt | extracted array | after |
+| largest voltage on any thin-oxide MOS | at most 1.65 V | 1.566 V | ff_wcs, 2.5 GHz | extracted array | after, codes 0 and 15 |
+| lowest off trim-switch node | at least 0 V | 0.284 V | fast_hot, 1.08 V, 3.0 GHz | extracted array | after, codes 0 and 15 |
+| largest gate-source voltage of an off trim switch | at most 0.1 V | 0.001 V | ff_wcs, 2.5 GHz | extracted array | after, codes 0 and 15 |
 | code moved by 1 ohm in the VSS return during the read | 0 | 0 | tt, slow, fast | extracted array | |
-| model against transistors, worst adjacent step | at most 0.5 deg | 0.139 deg | tt, 2.75 GHz | model and extracted array | after |
+| model against transistors, worst adjacent step | at most 0.5 deg | 0.094 deg | tt, 2.75 GHz | model and extracted array | after |
 | trim register bench, failed checks | 0 | 0 of 1234 | | Icarus, RTL and model | |
 | outputs unknown after reset | 0 | 0 | | Icarus, RTL | |
 | register setup and hold slack at slow and fast, 5 % derate | at least 0 ns | 5.74 and 0.19 ns | 50 MHz clock | OpenROAD-flow-scripts, routed | |
 | routing violations of the register | 0 | 0 | | OpenROAD-flow-scripts | |
-| area of lo_array | 200 x 200 um (budget, a goal of `signoff/lo_array.toml`) | 276.7 x 272.5 um (missed) | | drawn array | |
+| area of lo_array | 200 x 200 um (budget, a goal of `signoff/lo_array.toml`) | 198.8 x 196.1 um | | drawn array | |
+| largest wiring and plate capacitance on a filter node | 10 fF (budget, a row of `signoff/lo_array.toml`) | 16.44 fF (missed) | | drawn array | |
+
+The trimmed time constant over -40 to 125 C (`doc/trim_temperature.md`) and the model sweep
+(`doc/model_sweep.md`) were recorded on earlier commits and were not rerun for the present
+circuit.
 
 Four planted faults were caught in the same run: a tail with fingers missing (by the power
 row), the replica's jumper left out of the layout (by LVS), the shift chain entered from
 the wrong end (by the logic bench) and the TRIM pins wired to the array in reverse order
-(by the model row, 0.634 deg).
+(by the model row).
 
 ![Adjacent-phase error after trim](phase_err.png)
 
@@ -232,19 +244,15 @@ code, the band and the supply range with its typical parameters.
 
 ## Known limits
 
-- The swing per pair misses the specification's 250 mV at 3.0 GHz at most corners and
-  across the band where the resistors and the MIM are both at their low corner (ss_bcs).
-  The drawn filter nodes carry 25 to 36 fF of wiring, about three times what the swing
-  margin held, and every extra fF on every filter node costs about 0.07 dB. Before the
-  array was drawn, the schematic with its wiring estimates gave at least 275.7 mV at every
-  corner and crossing. A mixer that needs 250 mV at 3.0 GHz needs a tighter array or more
-  buffer swing (design review C1).
-- The array is 276.7 x 272.5 um, over the 200 x 200 um that the floorplan budgets.
+- The drawn filter nodes carry 14.5 to 16.4 fF of wiring and plates, over the 10 fF that
+  the floorplan budgets. The swing is met with margin all the same.
+- Half the outputs carry more second harmonic in common mode than the other half, up to
+  6.4 % at ss_bcs_cold, 2.5 GHz. It lies in the mixer's RF band. The pair timing cancels
+  it, and the single-ended figure shows it (`doc/notes/second_harmonic.md`).
 - The read is specified at 27 C, unpowered. A part read hot or cold is trimmed to the wrong
   code by the replica's temperature coefficient, and a part read powered by the shared VSS
   return.
-- The model is bound to the transistors at tt and 2.75 GHz only (the `model` row). Off that
-  point it shows trends (0.36 deg from the transistors at tt, 2.5 GHz).
+- The model is bound to the transistors at tt and 2.75 GHz only (the `model` row).
 - Not simulated: a supply-ramp start-up of the buffers (the benches start from the
   operating point), the settling of TRIM changes with the LO running, and the noise of the
   chain, for which ngspice has no periodic analysis.
