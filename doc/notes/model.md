@@ -61,3 +61,10 @@ the row reads 0.635 deg and fails.
 - Icarus 13 crashes when a task's output argument is an element of an unpacked array, and
   on two-dimensional real arrays in automatic tasks. The model uses flat arrays and scalar
   temporaries.
+- After the filters went to 2.5 and 4 rppd units, the model row read 0.69 deg on the
+  extraction (build/lead/full1, commit b90664d), because the bench and the model still had
+  2 and 3 units, the 10 kohm filter input bias and the old coupling and Cc sizes written
+  in. They now come from `model::stage_units`, the model's STAGE1_UNITS and STAGE2_UNITS,
+  and the sizes in cells/lo_ppf.spice. That alone moved the row to 0.67 deg. The rest was a
+  coupling of the o nodes that differed by branch type in the drawing, fixed in the layout
+  (layout notes, input coupling of the o nodes): 0.094 deg in the CI run of 82caf54.

@@ -244,3 +244,10 @@ because the limiting buffer compresses.
 
 A topology change that the sizes could not make, such as moving the filter switches to
 the side of each bit that faces the stage input, was not tried.
+
+## On the extraction
+
+The review of the resized circuit showed that the supply current's mismatch sigma is 3.3 %
+from the single reference device, so 5 of 20 seeds at 9.85 mW would pass 10 mW. The tail
+went from 139 to 135 fingers (3.375 mA): 9.64 mW at tt, and the smallest swing of the CI run
+of 82caf54 is 293.4 mV (fast_hot, 1.08 V, 3.0 GHz) and 295.6 mV at ss_bcs, 3.0 GHz.
