@@ -1,8 +1,10 @@
 # Real-number model against the transistors after production trim
 #
 # Usage: tclsh benches/model.tcl ?--parameters?
-# Run by signoff once per corner and frequency. With --parameters it only writes
-# model.params from the block runs, which is how the model's defaults were made.
+# Run by signoff once per corner and frequency. The model runs twice: on parameters
+# from block runs at the same corner (err_deg) and on its built-in typical
+# parameters, as shipped (err_default_deg). With --parameters it only writes
+# model.params from the block runs, which is how the model's defaults are made.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -572,12 +574,17 @@ proc model::write_params {path params} {
     close $fd
 }
 
-# Compile and run the model at one point; returns the lines it printed
+# Compile and run the model at one point; returns the lines it printed. With no
+# parameter file the model runs on its built-in typical parameters, as shipped.
 proc model::run_model {dir params_file code flo vdd} {
     set binary [file join $dir model.vvp]
     exec iverilog -g2012 -o $binary [file join [spice::root] model/pawoctetlo_model.sv] \
         [file join [spice::root] model/pawoctetlo_model_run.sv] 2>@1
-    return [exec vvp -n $binary +model_params=$params_file +code=$code +flo=$flo +vdd=$vdd]
+    set arguments [list +code=$code +flo=$flo +vdd=$vdd]
+    if {$params_file ne ""} {
+        lappend arguments +model_params=$params_file
+    }
+    return [exec vvp -n $binary {*}$arguments]
 }
 
 proc model::steps {text what} {
@@ -641,6 +648,7 @@ proc model::main {argv} {
     set status [catch {
         lassign [model::parameters $dir $flo $vdd] code params_file
         set model_text [model::run_model $dir $params_file $code $flo $vdd]
+        set default_text [model::run_model $dir "" $code $flo $vdd]
     } message options]
     set transistor_text [read $pipe]
     set transistor_status [catch {close $pipe} transistor_message]
@@ -661,9 +669,11 @@ proc model::main {argv} {
         error "benches/lo.tcl trimmed to code $transistor_code, the model to $code"
     }
     set model_steps [model::steps $model_text "the model"]
+    set default_steps [model::steps $default_text "the model on its built-in parameters"]
     set transistor_steps [model::steps $transistor_text "benches/lo.tcl"]
 
     lassign [model::compare $model_steps $transistor_steps] worst model_worst differences
+    lassign [model::compare $default_steps $transistor_steps] default_worst default_model_worst default_differences
 
     puts "trim_code = $code"
     puts [format "err_deg = %.6g" $worst]
@@ -671,6 +681,9 @@ proc model::main {argv} {
     puts "model steps: [lmap value $model_steps {format %.4f $value}]"
     puts "transistor steps: [lmap value $transistor_steps {format %.4f $value}]"
     puts "model minus transistor: [lmap value $differences {format %.4f $value}]"
+    puts [format "err_default_deg = %.6g" $default_worst]
+    puts "built-in model steps: [lmap value $default_steps {format %.4f $value}]"
+    puts "built-in model minus transistor: [lmap value $default_differences {format %.4f $value}]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
