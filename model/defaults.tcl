@@ -83,7 +83,11 @@ set path [file join $root model/pawoctetlo_model.sv]
 set fd [open $path]
 set text [read $fd]
 close $fd
-set lines {}
+# the commit that the runs were made on, as the first line of the task
+if {[catch {exec git -C $root describe --always --dirty} commit]} {
+    error "no git commit for the runs: $commit"
+}
+set lines [list "        // from make model-defaults on commit $commit"]
 dict for {name value} $result {
     lappend lines [format "        default_value(\"%s\", %.8g);" $name $value]
 }
