@@ -456,3 +456,25 @@ buffer_ppf_loss, any start-up.
      - minor
      - The datasheet's circuit text follows the cells; the temperature record is stale.
      - None.
+
+Findings after the compact array
+--------------------------------
+
+Cases filed against the landed project after the compact array's CI run, each read in the
+project's files and run as the fix column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The shipped model's built-in parameters described the circuit before the resize:
+       0.626 deg from the transistors at tt, 2.75 GHz.
+     - serious
+     - Written again by ``make model-defaults`` on 7f696dc: 0.094 deg.
+     - ``model_defaults``.

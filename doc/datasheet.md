@@ -211,6 +211,7 @@ common-mode second harmonic at the bases moves it and not the pair figure.
 | largest gate-source voltage of an off trim switch | at most 0.1 V | 0.001 V | ff_wcs, 2.5 GHz | extracted array | after, codes 0 and 15 |
 | code moved by 1 ohm in the VSS return during the read | 0 | 0 | tt, slow, fast | extracted array | |
 | model against transistors, worst adjacent step | at most 0.5 deg | 0.094 deg | tt, 2.75 GHz | model and extracted array | after |
+| shipped model on its built-in parameters against transistors, worst adjacent step | at most 0.5 deg | 0.094 deg | tt, 2.75 GHz, `make model` on commit 71d3cb3 | model and extracted array | after |
 | trim register bench, failed checks | 0 | 0 of 1234 | | Icarus, RTL and model | |
 | outputs unknown after reset | 0 | 0 | | Icarus, RTL | |
 | register setup and hold slack at slow and fast, 5 % derate | at least 0 ns | 5.74 and 0.19 ns | 50 MHz clock | OpenROAD-flow-scripts, routed | |
@@ -218,9 +219,9 @@ common-mode second harmonic at the bases moves it and not the pair figure.
 | area of lo_array | 200 x 200 um (budget, a goal of `signoff/lo_array.toml`) | 198.8 x 196.1 um | | drawn array | |
 | largest wiring and plate capacitance on a filter node | 10 fF (budget, a row of `signoff/lo_array.toml`) | 16.44 fF (missed) | | drawn array | |
 
-The trimmed time constant over -40 to 125 C (`doc/trim_temperature.md`) and the model sweep
-(`doc/model_sweep.md`) were recorded on earlier commits and were not rerun for the present
-circuit.
+The trimmed time constant over -40 to 125 C (`doc/trim_temperature.md`) was recorded on an
+earlier commit and was not rerun for the present circuit. The model sweep
+(`doc/model_sweep.md`) was run on commit 71d3cb3.
 
 Four planted faults were caught in the same run: a tail with fingers missing (by the power
 row), the replica's jumper left out of the layout (by LVS), the shift chain entered from
@@ -235,8 +236,11 @@ the wrong end (by the logic bench) and the TRIM pins wired to the array in rever
 
 The real-number model (`model/pawoctetlo_model.sv`) takes its parameters from block runs
 at the same corner and solves the chain at the fundamental and the third harmonic. The
-comparison below is its row in the same CI run. `doc/model_sweep.md` runs it over every
-code, the band and the supply range with its typical parameters.
+comparison below is its row in the same CI run. Without a parameter file it runs on its
+built-in typical parameters, which `make model-defaults` wrote from block runs at tt on
+commit 7f696dc; with them it reads 0.094 deg from the transistors at tt, 2.75 GHz
+(`make model` on commit 71d3cb3). `doc/model_sweep.md` runs it over every code, the band
+and the supply range with those parameters.
 
 ![Model against transistors](model_steps.png)
 
@@ -252,7 +256,8 @@ code, the band and the supply range with its typical parameters.
 - The read is specified at 27 C, unpowered. A part read hot or cold is trimmed to the wrong
   code by the replica's temperature coefficient, and a part read powered by the shared VSS
   return.
-- The model is bound to the transistors at tt and 2.75 GHz only (the `model` row).
+- The model is bound to the transistors at tt and 2.75 GHz only (the `model` and
+  `model_defaults` rows).
 - Not simulated: a supply-ramp start-up of the buffers (the benches start from the
   operating point), the settling of TRIM changes with the LO running, and the noise of the
   chain, for which ngspice has no periodic analysis.

@@ -5,7 +5,7 @@
 admittance and its gate node's capacitance. Each buffer is a gain, a delay and a third
 harmonic with its phase, all three with a slope against the gate level, which carries the
 buffer's AM-PM. Both two-stage filters are solved as nodal equations with their node
-capacitance, the 0.6 pF input coupling, Cc and the mixer base's admittance. Each output
+capacitance, the input coupling, Cc and the mixer base's admittance. Each output
 pair is rebuilt from both harmonics, and its rising and falling zero crossings are found
 by Newton iteration, so the third harmonic moves the crossings as it does in the
 transistor benches (design review S2).
@@ -27,11 +27,19 @@ signoff gives it (the extracted array with the schematic buffers and bias):
 
 The model never reads an output phase. The bench then runs the model in Icarus and the
 whole transistor circuit (`benches/lo.tcl`) at the same point and prints `err_deg`, the
-worst difference of the eight adjacent steps, and the model's own phase error.
+worst difference of the eight adjacent steps, and the model's own phase error. It runs the
+model a second time with no parameter file, on its built-in typical parameters as shipped,
+and prints the same difference as `err_default_deg` (row `model_defaults` of the project's
+configuration, tt and 2.75 GHz).
 
-The defaults in the model are the typical parameters, written by `model/defaults.tcl` from
-five runs of `tclsh benches/model.tcl --parameters` at tt (`make model-defaults`), so the
-model runs without a parameter file in the logic bench and in `make model-sweep`.
+The built-in parameters are the typical ones, written by `model/defaults.tcl` from five
+runs of `tclsh benches/model.tcl --parameters` at tt (`make model-defaults`), so the model
+runs without a parameter file in the logic bench, in `make model-sweep` and for a user of
+the shipped model. The present ones come from `make model-defaults` on commit 7f696dc
+(build/model/typical), and the defaults task names that commit in its first line. With
+them `make model` on commit 71d3cb3 reads `err_default_deg` 0.094 deg, the same as
+`err_deg`, at tt, 2.75 GHz, code 7. The defaults are written again whenever a cell, the
+layout or the bench's fits change.
 
 ## Figures
 
@@ -68,3 +76,12 @@ the row reads 0.635 deg and fails.
   and the sizes in cells/lo_ppf.spice. That alone moved the row to 0.67 deg. The rest was a
   coupling of the o nodes that differed by branch type in the drawing, fixed in the layout
   (layout notes, input coupling of the o nodes): 0.094 deg in the CI run of 82caf54.
+- The built-in defaults were written when the model was added (commit 2ca7522) and not
+  again after the cells were resized and the array drawn again, so the shipped model still
+  had 0.60 pF input coupling and a 3.04 pF LP blocking capacitor. On commit f9b618f it
+  read 0.626 deg from the transistors at tt, 2.75 GHz (largest on the step OUT3 to OUT4)
+  and 283 mV of swing where the transistors give 385 mV; no row saw it, because the
+  `model` row hands the model parameters made at the same corner. The `model_defaults`
+  row now compares the shipped defaults, and `make model-defaults` on 7f696dc wrote them
+  again: 0.094 deg and 404 mV (the model run by hand with `+code=7 +flo=2.75e9 +vdd=1.2`,
+  both sets of defaults, against the transistors of `make model` on 71d3cb3).
