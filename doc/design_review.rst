@@ -478,3 +478,10 @@ project's files and run as the fix column names.
      - serious
      - Written again by ``make model-defaults`` on 7f696dc: 0.094 deg.
      - ``model_defaults``.
+   * - F2
+     - The datasheet printed an earlier trim table and input impedance, and misworded three
+       figures.
+     - minor
+     - Shipped table and limits printed, trim-code plot taken out, ``lo_input`` rerun on
+       7f696dc, definitions written.
+     - None (documents).

@@ -5,7 +5,6 @@
 # make trim-temperature-sweep; LABEL names the runs on every plot.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl/trim.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh doc/plots.tcl RUN_FOLDER SWEEP_FOLDER LABEL"
@@ -162,41 +161,6 @@ set ylabel 'mV pk diff'
 set key outside right
 set grid
 plot [curves $files 2 linespoints], [curves $low 2 {linespoints dt 2} { 1.08 V}], 250 with lines lc 'black' dt 3 title 'limit'
-"
-
-# trim code against the replica reading: the table's steps and each corner's read
-set table [trim::table]
-set text ""
-set previous ""
-dict for {code centre} $table {
-    if {$previous ne ""} {
-        set edge [expr {($previous + $centre) / 2.0}]
-        append text "$edge [expr {$code - 1}]\n$edge $code\n"
-    }
-    set previous $centre
-}
-write_file [file join $work code_steps.dat] $text
-set reads {}
-foreach corner $corners {
-    set log [file join $spec lo $corner\_flo_2750000000.0 command.log]
-    dict lappend reads "[format %.4f [logged $log replica_ratio]] [logged $log trim_code]" $corner
-}
-set text ""
-dict for {read names} $reads {
-    append text "$read \"[join $names {, }]\"\n"
-}
-write_file [file join $work code_reads.dat] $text
-gnuplot "$terminal
-set output '[file join $root doc/trim_code.png]'
-set title 'Trim code against the replica reading at 27 C ($label)'
-set xlabel 'replica resistance / 1830.7 ohm'
-set ylabel 'code'
-set grid
-set yrange \[-0.5:15.5\]
-set key top right
-plot '[file join $work code_steps.dat]' using 1:2 with lines lc 'black' title 'code table', \\
-     '[file join $work code_reads.dat]' using 1:2 with points pt 7 ps 1.2 title 'corner reads', \\
-     '' using 1:2:3 with labels left offset 1,0.8 font 'sans,8' notitle
 "
 
 # model against transistors, the eight steps at tt and 2.75 GHz

@@ -118,17 +118,17 @@ series with the buffer gates and the low-pass branch's blocking capacitor. The t
 the differential impedance at the pins with the part powered, code 7 and the outputs loaded
 by the mixer fixture, from an .ac run of `benches/lo_input.sp` on the extracted array with
 the schematic buffers and bias (`signoff sim signoff/pawoctetlo.toml lo_input --corner C
---samples 0`, commit 5178342). S11 is taken against 100 ohm differential.
+--samples 0` at each corner, on commit 7f696dc). S11 is taken against 100 ohm differential.
 
 | corner | flo | Z (ohm) | R parallel (ohm) | C parallel (fF) | S11 (dB) |
 |---|---|---|---|---|---|
-| tt | 2.5 GHz | 84.7 - j145.2 | 334 | 327 | -4.1 |
-| tt | 2.75 GHz | 80.0 - j137.0 | 315 | 315 | -4.3 |
-| tt | 3.0 GHz | 75.7 - j129.2 | 296 | 306 | -4.4 |
-| slow | 2.75 GHz | 85.0 - j141.9 | 322 | 300 | -4.3 |
-| fast | 2.75 GHz | 75.4 - j131.8 | 306 | 331 | -4.3 |
-| slow_cold | 2.75 GHz | 85.1 - j137.9 | 309 | 304 | -4.4 |
-| fast_hot | 2.75 GHz | 74.5 - j137.2 | 327 | 326 | -4.0 |
+| tt | 2.5 GHz | 92.7 - j146.9 | 326 | 310 | -4.3 |
+| tt | 2.75 GHz | 88.3 - j139.1 | 307 | 297 | -4.5 |
+| tt | 3.0 GHz | 83.8 - j131.7 | 291 | 287 | -4.6 |
+| slow | 2.75 GHz | 94.0 - j144.0 | 315 | 282 | -4.5 |
+| fast | 2.75 GHz | 82.9 - j133.9 | 299 | 313 | -4.5 |
+| slow_cold | 2.75 GHz | 94.7 - j139.6 | 301 | 284 | -4.7 |
+| fast_hot | 2.75 GHz | 81.8 - j140.3 | 323 | 308 | -4.2 |
 
 The source's 50 ohm cancels from the phase difference of the two paths, so the match
 moves only the level at the buffers. A matching network in front of the macro must keep
@@ -145,14 +145,15 @@ The tester trims each part once, at 27 C:
    `trim::code_for_reading`).
 3. Store the code with the part, for the host to load after every reset.
 
-The table's centres are measured on the extracted array (`make trim-table`). Code 0 is
-for a replica 14.2 % high and code 15 for one 13.2 % low, about 2 % a code:
+The table's centres are measured on the extracted array (`make trim-table`) and are the
+ones that `tcl/trim_table.tcl` ships. Code 0 is for a replica 15.8 % high and code 15 for
+one 13.6 % low, about 2 % a code:
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ratio | 1.1422 | 1.1209 | 1.0955 | 1.0766 | 1.0512 | 1.0325 | 1.0122 | 0.9955 | 0.9729 | 0.9605 | 0.9393 | 0.9283 | 0.9075 | 0.8965 | 0.8798 | 0.8684 |
+| ratio | 1.1582 | 1.1352 | 1.1049 | 1.0840 | 1.0560 | 1.0356 | 1.0120 | 0.9965 | 0.9755 | 0.9592 | 0.9367 | 0.9236 | 0.9050 | 0.8915 | 0.8731 | 0.8639 |
 
-A ratio more than half a step beyond either end (below 0.8627 or above 1.1529) is an
+A ratio more than half a step beyond either end (below 0.8593 or above 1.1697) is an
 error, never a code. An open RREP reads at the tester's compliance voltage and a short
 near 0 V, and both are refused, as is a part far outside the resistor corners.
 
@@ -160,8 +161,6 @@ The replica's bottom end is the chip's VSS, which the buffers share. The read is
 unpowered so that only the test current returns through VSS, 0.1 mV (0.055 %) per ohm of
 return; about 5 ohm would move a slow part by one code. Read powered, the 7 mA of the
 buffers would move the code by two or three steps per ohm (`doc/notes/production.md`).
-
-![Trim code against the replica reading](trim_code.png)
 
 The code then holds from -40 to 125 C. `make trim-temperature-sweep` measures every code at
 five temperatures at the three resistor corners on the extracted array; the worst time
@@ -183,7 +182,11 @@ the row names its corners.
 
 The phase figures time each output pair by its difference v(OUTk) - v(OUTk+4), as the
 switching pair sees it. The single-ended figure times each output at its own mean, so a
-common-mode second harmonic at the bases moves it and not the pair figure.
+common-mode second harmonic at the bases moves it and not the pair figure. The trimmed
+time constant of a section is compared with its design value, 139.6, 24.0, 62.4 and
+54.0 ps (poles at 1.14, 6.64, 2.55 and 2.95 GHz). A shifter branch is read from its phase
+at the gate against the pin at 2.75 GHz, and a filter stage from the null of the sequence
+that it rejects.
 
 | figure | limit | result | where | source | trim |
 |---|---|---|---|---|---|
@@ -192,7 +195,7 @@ common-mode second harmonic at the bases moves it and not the pair figure.
 | adjacent-phase error at typical, over the band (stretch) | at most 1.5 deg | 1.26 deg | tt, 3.0 GHz | extracted array | after |
 | adjacent-phase error at 1.08 V, fast and hot | at most 3.0 deg | 1.85 deg | 2.5 GHz | extracted array | after |
 | adjacent-phase error, each output at its own mean, reported | none | 4.60 deg | worst case | extracted array | after |
-| mismatch spread of the adjacent-phase error, 20 fixed-seed samples | at most 1.0 deg | 0.28 deg | tt, 2.75 GHz | extracted array, schematic mismatch | after |
+| mean over 20 fixed-seed samples of the rms adjacent-phase error over the eight pairs | at most 1.0 deg | 0.28 deg | tt, 2.75 GHz | extracted array, schematic mismatch | after |
 | amplitude imbalance | at most 1.5 dB | 0.76 dB | fast, 3.0 GHz | extracted array | after |
 | amplitude imbalance, reported | none | 0.74 dB | worst case | extracted array | before |
 | swing per pair into the mixer load | at least 250 mV | 295.6 mV | ss_bcs, 3.0 GHz | extracted array | after |
@@ -206,7 +209,7 @@ common-mode second harmonic at the bases moves it and not the pair figure.
 | third harmonic at the filter inputs | at most 1 % | 0.80 % | fast_hot, 1.08 V | extracted array | after |
 | buffer ring-down with the LO off | at most 1 mV pk-pk | 3.9e-8 mV | fast_hot, 1.08 V | extracted array | |
 | supply power at 1.2 V, 2.75 GHz | at most 10 mW | 9.64 mW | tt | extracted array | after |
-| largest voltage on any thin-oxide MOS | at most 1.65 V | 1.566 V | ff_wcs, 2.5 GHz | extracted array | after, codes 0 and 15 |
+| largest voltage between gate, drain and source of any thin-oxide MOS | at most 1.65 V | 1.566 V | ff_wcs, 2.5 GHz | extracted array | after, codes 0 and 15 |
 | lowest off trim-switch node | at least 0 V | 0.284 V | fast_hot, 1.08 V, 3.0 GHz | extracted array | after, codes 0 and 15 |
 | largest gate-source voltage of an off trim switch | at most 0.1 V | 0.001 V | ff_wcs, 2.5 GHz | extracted array | after, codes 0 and 15 |
 | code moved by 1 ohm in the VSS return during the read | 0 | 0 | tt, slow, fast | extracted array | |

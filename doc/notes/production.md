@@ -31,6 +31,6 @@ unpowered read.
   reading lies close to the boundary between codes 3 and 2, so it was not chosen.
 - `trim::code_for_ratio` used to give the nearest code for any positive ratio, so an open
   RREP read at the tester's compliance became code 0 and a short became code 15. A ratio
-  more than half a step beyond either end centre (0.8627 to 1.1529 for the committed table)
+  more than half a step beyond either end centre (0.8593 to 1.1697 for the committed table)
   is now an error that names the reading and the range. tests/trim.test covers an open
   RREP (2.0 V), a short (3 mV) and readings just outside and just inside each end.
