@@ -265,8 +265,9 @@ proc trim_temperature::record {results picks failures run} {
     return $text
 }
 
-# Commit and state of the tree that the run measured
-proc trim_temperature::run_info {extracted started seconds} {
+# Commit and state of the tree that the run measures, read before the run writes
+# its own plot and record into doc/
+proc trim_temperature::tree_state {} {
     global root
     set commit unknown
     set changes ""
@@ -275,7 +276,11 @@ proc trim_temperature::run_info {extracted started seconds} {
         set changes [exec git -C $root status --porcelain --untracked-files=no]
     }
     set tree [expr {$changes eq "" ? "" : " with local changes to [llength [split $changes \n]] files"}]
-    set text "Run on commit $commit$tree, from [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1]\
+    return "$commit$tree"
+}
+
+proc trim_temperature::run_info {extracted state started seconds} {
+    set text "Run on commit $state, from [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1]\
         UTC for [expr {$seconds / 60}] min, on the extraction `$extracted`."
     return [dict create text $text]
 }
@@ -290,6 +295,7 @@ proc trim_temperature::main {extracted dir} {
         error "extracted netlist $extracted does not exist"
     }
     set started [clock seconds]
+    set state [trim_temperature::tree_state]
     file mkdir $dir
     set includes {}
     foreach cell $cells {
@@ -345,7 +351,7 @@ proc trim_temperature::main {extracted dir} {
 
     set png [file join $root doc trim_temperature.png]
     trim_temperature::plot $dir $results $picks $png
-    set run [trim_temperature::run_info $extracted $started [expr {[clock seconds] - $started}]]
+    set run [trim_temperature::run_info $extracted $state $started [expr {[clock seconds] - $started}]]
     set text [trim_temperature::record $results $picks $failures $run]
     trim_temperature::write_file [file join $root doc trim_temperature.md] $text
 
