@@ -443,7 +443,8 @@ buffer_ppf_loss, any start-up.
      - The stage-2 LSB weighs 0.87 % instead of 2 %, so steps alternate 0.8 and 3.5 %
        and quantisation reaches 1.8 % (existed before). The worst scanned case is 2.30 %.
      - minor
-     - Not fixed; ``doc/trim_temperature.md`` was not rerun on the new circuit.
+     - Not fixed; the picked codes stay within 1.69 % from -40 to 125 C
+       (``doc/trim_temperature.md``, commit 2879b62).
      - ``rc_trim``.
    * - E5
      - Power is 9.85 mW at tt with a supply-current sigma of 3.3 % from the single
@@ -454,7 +455,9 @@ buffer_ppf_loss, any start-up.
    * - E6
      - The datasheet and the temperature record described the earlier circuit.
      - minor
-     - The datasheet's circuit text follows the cells; the temperature record is stale.
+     - The datasheet's circuit text follows the cells; the temperature record and the
+       datasheet's plots were made again on the present circuit (commit 2879b62 and the CI
+       run of 16168de).
      - None.
 
 Findings after the compact array

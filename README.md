@@ -81,11 +81,14 @@ The swing that budget was set for is met with margin (293.4 mV at worst).
 | Common-mode second harmonic of each pair against its single-ended fundamental, largest pair, reported | no limit | 3.3299 | % | tt flo=2500000000.0 | 1.8398 | 6.3521 | measured on the schematic (stretch) |
 | Gate amplitudes of the two buffers after trim, HP against LP at 2.5 GHz | at most 0.5 | 0.3834 | dB | fast | 0.01506 | 0.3834 | met on the schematic |
 | Gate amplitudes of the two buffers after trim, largest difference over 2.5 to 3.0 GHz, reported | no limit | 0.5886 | dB | tt | 0.2546 | 0.8681 | measured on the schematic (stretch) |
+| Real-number model on its built-in typical parameters against transistors, per adjacent pair, 2.75 GHz | at most 0.5 | 0.093565 | deg | tt flo=2750000000.0 | 0.093565 | 0.093565 | met on the schematic |
 | Trimmed RC time constant of the drawn array against nominal, capacitor typical | at most 3 | 1.376 | % | fast | 0.744 | 1.376 | met |
 | Largest extracted wiring and plate capacitance on a filter node, coupling included | at most 10 | 16.44 | fF | tt | 16.44 | 16.44 | missed |
 | Largest spread of that capacitance between the branches of one filter stage | at most 0.5 | 0.2646 | fF | tt | 0.2646 | 0.2646 | met |
 
-Run: `.ci/run` in a clean clone of commit 82caf54 with an empty HOME, 1048 s on 8 cores.
+Run: `.ci/run` in a clean clone of commit 16168de with an empty HOME, 2658 s on 8 cores
+(every figure is the same as in the CI run of 82caf54, which took 1048 s on the same
+circuit; the row of the model on its built-in parameters is new).
 DRC, LVS and extraction of lo_array passed in the same run, and the array is 198.8 x
 196.1 um (38985 um^2, the area goal met). `signoff/pawoctetlo.toml` ended in SIGNOFF PASS
 and `signoff/lo_array.toml` in SIGNOFF OPEN (the filter-node row). The four planted faults
@@ -119,7 +122,7 @@ Single benches and records:
 | command | what it runs |
 |---|---|
 | `make lo`, `make lo-untrimmed`, `make lo-off`, `make rc-trim` | main benches at one corner |
-| `make model` | the real-number model against the transistors at tt, 2.75 GHz |
+| `make model` | the real-number model against the transistors at tt, 2.75 GHz, on parameters from the same corner and on its built-in ones |
 | `make logic`, `make flow` | the trim register's Icarus benches; its OpenROAD flow and timing |
 | `make replica-read` | the production read with 1 ohm in the VSS return at tt, slow and fast |
 | `make model-sweep` | the model over every code, the band and the supply range (`doc/model_sweep.md`) |

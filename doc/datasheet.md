@@ -171,7 +171,7 @@ constant of the code picked at each corner is in the performance table and in
 
 ## Performance
 
-Unless a row says otherwise, the figures come from the CI run of commit 82caf54 (`.ci/run`
+Unless a row says otherwise, the figures come from the CI run of commit 16168de (`.ci/run`
 in a clean clone, `signoff run signoff/pawoctetlo.toml`), which simulates the extracted
 array with the schematic buffers and bias. signoff words such figures "on the schematic",
 because the buffers are not drawn. "After trim" means that the replica was read at 27 C as
@@ -205,6 +205,7 @@ that it rejects.
 | gate amplitudes of the two buffers, 2.5 GHz | at most 0.5 dB | 0.38 dB | fast | extracted array | after |
 | gate amplitudes over the band, reported | none | 0.87 dB | worst case | extracted array | after |
 | trimmed time constant against nominal, capacitor typical | at most 3 % | 1.38 % | fast | extracted array | after |
+| trimmed time constant over -40 to 125 C, code picked at 27 C | at most 3 % | 1.69 % | fast, 27 C | extracted array, `make trim-temperature-sweep` on commit 2879b62 | after |
 | time constant at the capacitor corners, reported | none | 10.9 % | slow_cold | extracted array | after |
 | third harmonic at the filter inputs | at most 1 % | 0.80 % | fast_hot, 1.08 V | extracted array | after |
 | buffer ring-down with the LO off | at most 1 mV pk-pk | 3.9e-8 mV | fast_hot, 1.08 V | extracted array | |
@@ -214,7 +215,7 @@ that it rejects.
 | largest gate-source voltage of an off trim switch | at most 0.1 V | 0.001 V | ff_wcs, 2.5 GHz | extracted array | after, codes 0 and 15 |
 | code moved by 1 ohm in the VSS return during the read | 0 | 0 | tt, slow, fast | extracted array | |
 | model against transistors, worst adjacent step | at most 0.5 deg | 0.094 deg | tt, 2.75 GHz | model and extracted array | after |
-| shipped model on its built-in parameters against transistors, worst adjacent step | at most 0.5 deg | 0.094 deg | tt, 2.75 GHz, `make model` on commit 71d3cb3 | model and extracted array | after |
+| shipped model on its built-in parameters against transistors, worst adjacent step | at most 0.5 deg | 0.094 deg | tt, 2.75 GHz | model and extracted array | after |
 | trim register bench, failed checks | 0 | 0 of 1234 | | Icarus, RTL and model | |
 | outputs unknown after reset | 0 | 0 | | Icarus, RTL | |
 | register setup and hold slack at slow and fast, 5 % derate | at least 0 ns | 5.74 and 0.19 ns | 50 MHz clock | OpenROAD-flow-scripts, routed | |
@@ -222,9 +223,10 @@ that it rejects.
 | area of lo_array | 200 x 200 um (budget, a goal of `signoff/lo_array.toml`) | 198.8 x 196.1 um | | drawn array | |
 | largest wiring and plate capacitance on a filter node | 10 fF (budget, a row of `signoff/lo_array.toml`) | 16.44 fF (missed) | | drawn array | |
 
-The trimmed time constant over -40 to 125 C (`doc/trim_temperature.md`) was recorded on an
-earlier commit and was not rerun for the present circuit. The model sweep
-(`doc/model_sweep.md`) was run on commit 71d3cb3.
+The trimmed time constant over -40 to 125 C (`doc/trim_temperature.md`) was measured on
+commit 2879b62, whose circuit is that of the CI run, and the model sweep
+(`doc/model_sweep.md`) on commit 71d3cb3. The plots below are drawn by `doc/plots.tcl`
+from the CI run of 16168de and name it.
 
 Four planted faults were caught in the same run: a tail with fingers missing (by the power
 row), the replica's jumper left out of the layout (by LVS), the shift chain entered from
