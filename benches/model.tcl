@@ -574,12 +574,17 @@ proc model::write_params {path params} {
     close $fd
 }
 
-# Compile and run the model at one point; returns the lines it printed. With no
-# parameter file the model runs on its built-in typical parameters, as shipped.
-proc model::run_model {dir params_file code flo vdd} {
+# Compile the model and its runner once; returns the binary
+proc model::compile_model {dir} {
     set binary [file join $dir model.vvp]
     exec iverilog -g2012 -o $binary [file join [spice::root] model/pawoctetlo_model.sv] \
         [file join [spice::root] model/pawoctetlo_model_run.sv] 2>@1
+    return $binary
+}
+
+# Run the model at one point; returns the lines it printed. With no parameter
+# file the model runs on its built-in typical parameters, as shipped.
+proc model::run_model {binary params_file code flo vdd} {
     set arguments [list +code=$code +flo=$flo +vdd=$vdd]
     if {$params_file ne ""} {
         lappend arguments +model_params=$params_file
@@ -647,8 +652,9 @@ proc model::main {argv} {
 
     set status [catch {
         lassign [model::parameters $dir $flo $vdd] code params_file
-        set model_text [model::run_model $dir $params_file $code $flo $vdd]
-        set default_text [model::run_model $dir "" $code $flo $vdd]
+        set binary [model::compile_model $dir]
+        set model_text [model::run_model $binary $params_file $code $flo $vdd]
+        set default_text [model::run_model $binary "" $code $flo $vdd]
     } message options]
     set transistor_text [read $pipe]
     set transistor_status [catch {close $pipe} transistor_message]
