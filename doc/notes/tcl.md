@@ -77,3 +77,6 @@ wanted amount while the single-ended amplitudes stay as set.
   output at 2f only through on its interpolation leakage. The bound is now a tenth.
 - The first synthetic octet put each added 2f term at an absolute phase, so the common-mode
   case moved no crossing. Terms are now placed against each output's own phase.
+- The temperature sweep read the tree's state after it had written its own plot into doc/,
+  so a run on the clean tree of 16168de was recorded "with local changes to 1 files". It
+  now reads the commit and the tree's state when it starts (commit 2879b62).
